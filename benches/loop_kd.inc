@@ -1,0 +1,19 @@
+* front end open loop: detector average with vctrl held at vhold
+.param amp=60m
+vdd vdd 0 {vdd}
+ibias vdd ibias_src 50u
+rbias ibias_src ibias 50
+xbias vdd 0 ibias nbias vcm1 vcmi vbl bias
+.include fsk_source.inc
+.include tank.inc
+xdisc inp inn lp ln vctrl vcm1 0 discriminator
+xlima vdd 0 inp inn lop lon nbias vcmi limiter
+xlimb vdd 0 lp ln rfp rfn nbias vcmi limiter
+xgilbert vdd 0 lop lon rfp rfn detn detp nbias vbl gilbert
+xota vdd 0 detp detn vctrl nbias ota
+xslicer vdd 0 detn detp dout nbias slicer
+xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
+vcontrol vctrl 0 {vhold}
+.save v(detp) v(detn)
+.tran 10p 300n
+.measure tran detector avg par('v(detp)-v(detn)') from=140n to=300n

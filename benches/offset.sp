@@ -1,0 +1,77 @@
+* Gilbert cell and OTA offset as a centre error, one mismatch sample
+.include ../spice/bias.spice
+.include ../spice/gilbert.spice
+.include ../spice/ota.spice
+.include ../spice/slicer.spice
+.include ../tests/cases/fsk_packet.inc
+
+.param f1=1.75g
+.param f2=2.25g
+.param w0={2*3.14159265*2.016g}
+.param lhalf=3n
+.param rseries={w0*lhalf/10}
+.param rparallel={10*w0*lhalf}
+.param locm={vdd-0.25}
+.param loamp=0.25
+.param rsource=300
+.param vhold=1.0
+
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+ibias vddb ibias_src 50u
+rbias ibias_src ibias 50
+xbias vddb 0 ibias nbias vcm1 vcmi vbl bias
+
+* tank centre: 2.016 GHz, then 20 MHz low, then 20 MHz high
+vcentre centre 0 pwl(0 2.016 450n 2.016 451n 1.996 550n 1.996 551n 2.036 650n 2.036)
+
+* 1010 data: the tone in use, and the phase the bench tank gives it
+vbit bit 0 pulse(1 0 5n 10p 10p 4.99n 10n)
+bfrequency frequency 0 v={f1/1g}+({f2/1g}-{f1/1g})*v(bit)
+bsusceptance susceptance 0 v=2*3.14159265*v(frequency)*1g*({lhalf}/({rseries}*{rseries}+(2*3.14159265*v(centre)*1g*{lhalf})**2)-{lhalf}/({rseries}*{rseries}+(2*3.14159265*v(frequency)*1g*{lhalf})**2))
+bconductance conductance 0 v=1/{rparallel}+{rseries}/({rseries}*{rseries}+(2*3.14159265*v(frequency)*1g*{lhalf})**2)
+bphase phase 0 v=3.14159265/2-atan(v(susceptance)/v(conductance))
+
+* limited drive, rf leading lo by the tank phase
+blop lop_source 0 v={locm}+{loamp}*tanh(sin(2*3.14159265*({f1}*time+({f2}-{f1})*1e-9*v(ones)))/0.15)
+blon lon_source 0 v={locm}-{loamp}*tanh(sin(2*3.14159265*({f1}*time+({f2}-{f1})*1e-9*v(ones)))/0.15)
+brfp rfp_source 0 v={locm}+{loamp}*tanh(sin(2*3.14159265*({f1}*time+({f2}-{f1})*1e-9*v(ones))+v(phase))/0.15)
+brfn rfn_source 0 v={locm}-{loamp}*tanh(sin(2*3.14159265*({f1}*time+({f2}-{f1})*1e-9*v(ones))+v(phase))/0.15)
+rlop lop_source lop {rsource}
+rlon lon_source lon {rsource}
+rrfp rfp_source rfp {rsource}
+rrfn rfn_source rfn {rsource}
+
+xgilbert vdd 0 lop lon rfp rfn detn detp nbias vbl gilbert
+xota vdd 0 detp detn vctrl nbias ota
+xslicer vdd 0 detn detp dout nbias slicer
+xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
+
+* control held near its lock level; the OTA current flows into vhold
+vcontrol vctrl 0 {vhold}
+
+.tran 5p 650n
+.save v(xota.filterp) v(xota.filtern) i(vcontrol) v(xota.acquire)
+.measure tran input_mid avg par('v(xota.filterp)-v(xota.filtern)') from=400n to=450n
+.measure tran input_low avg par('v(xota.filterp)-v(xota.filtern)') from=500n to=550n
+.measure tran input_high avg par('v(xota.filterp)-v(xota.filtern)') from=600n to=650n
+.measure tran current_mid avg i(vcontrol) from=400n to=450n
+.measure tran current_low avg i(vcontrol) from=500n to=550n
+.measure tran current_high avg i(vcontrol) from=600n to=650n
+.measure tran acquire_max max v(xota.acquire) from=400n to=650n
+
+.control
+run
+* slope and offset both at the OTA input
+let slope = (input_high - input_low) / 40
+let transconductance = (current_high - current_low) / (input_high - input_low)
+let offset = current_mid / transconductance
+let error = abs(offset / slope)
+let slope_mv = slope * 1e3
+let offset_mv = offset * 1e3
+let gm_us = transconductance * 1e6
+echo "slope_mv_per_mhz = $&slope_mv"
+echo "offset_mv = $&offset_mv"
+echo "ota_gm_us = $&gm_us"
+echo "centre_error_mhz = $&error"
+.endc

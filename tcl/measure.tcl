@@ -1,0 +1,300 @@
+# Measurements on sampled waveforms: times in s, values in V or A
+
+namespace eval measure {}
+
+proc measure::check_series {times values what} {
+    if {[llength $times] < 2} {
+        error "measure: $what has [llength $times] points, too few"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "measure: $what has [llength $times] times but [llength $values] values"
+    }
+}
+
+# Index of the last sample at or before time (binary search)
+proc measure::index_at {times time} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$time < [lindex $times 0] || $time > [lindex $times $high]} {
+        error "measure: time $time lies outside the waveform ([lindex $times 0] to [lindex $times $high])"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc measure::value_at {times values time} {
+    set i [index_at $times $time]
+    set t0 [lindex $times $i]
+    set v0 [lindex $values $i]
+    if {$i == [llength $times] - 1} {
+        return $v0
+    }
+    set t1 [lindex $times $i+1]
+    set v1 [lindex $values $i+1]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Values on a uniform grid from..to, step apart
+proc measure::resample {times values from to step} {
+    check_series $times $values "a resampled waveform"
+    set i [index_at $times $from]
+    index_at $times $to
+    set count [expr {int(round(($to - $from) / $step)) + 1}]
+    set last [expr {[llength $times] - 1}]
+    set grid {}
+    for {set n 0} {$n < $count} {incr n} {
+        set time [expr {$from + $n * $step}]
+        while {$i < $last - 1 && [lindex $times $i+1] <= $time} {
+            incr i
+        }
+        set t0 [lindex $times $i]
+        set t1 [lindex $times $i+1]
+        set v0 [lindex $values $i]
+        set v1 [lindex $values $i+1]
+        if {$t1 > $t0} {
+            set share [expr {min(1.0, max(0.0, ($time - $t0) / ($t1 - $t0)))}]
+        } else {
+            set share 1.0
+        }
+        lappend grid [expr {$v0 + ($v1 - $v0) * $share}]
+    }
+    return $grid
+}
+
+# Running trapezoid integral at each sample
+proc measure::running_integral {times values} {
+    set sums [list 0.0]
+    set sum 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        lappend sums $sum
+    }
+    return $sums
+}
+
+# Integral from the first sample up to each of the ascending times, with
+# the waveform taken as straight between samples
+proc measure::integral_at {times values sums wanted} {
+    set results {}
+    set i 0
+    set last [expr {[llength $times] - 1}]
+    foreach time $wanted {
+        if {$time < [lindex $times 0] || $time > [lindex $times $last]} {
+            error "measure: time $time lies outside the waveform ([lindex $times 0] to [lindex $times $last])"
+        }
+        while {$i < $last - 1 && [lindex $times $i+1] <= $time} {
+            incr i
+        }
+        set t0 [lindex $times $i]
+        set t1 [lindex $times $i+1]
+        set v0 [lindex $values $i]
+        set v1 [lindex $values $i+1]
+        set span [expr {$time - $t0}]
+        set slope [expr {$t1 > $t0 ? ($v1 - $v0) / ($t1 - $t0) : 0.0}]
+        lappend results [expr {[lindex $sums $i] + $v0 * $span + 0.5 * $slope * $span * $span}]
+    }
+    return $results
+}
+
+# Time-weighted mean over from..to, exact for the sampled waveform
+proc measure::mean {times values from to} {
+    check_series $times $values "a mean"
+    if {$to <= $from} {
+        error "measure: empty window $from to $to"
+    }
+    lassign [integral_at $times $values [running_integral $times $values] [list $from $to]] start end
+    return [expr {($end - $start) / ($to - $from)}]
+}
+
+proc measure::extremes {times values from to} {
+    check_series $times $values "a window"
+    set low Inf
+    set high -Inf
+    set i [index_at $times $from]
+    set last [index_at $times $to]
+    foreach time [list $from $to] {
+        set value [value_at $times $values $time]
+        set low [expr {min($low, $value)}]
+        set high [expr {max($high, $value)}]
+    }
+    for {set n [expr {$i + 1}]} {$n <= $last} {incr n} {
+        set value [lindex $values $n]
+        set low [expr {min($low, $value)}]
+        set high [expr {max($high, $value)}]
+    }
+    return [list $low $high]
+}
+
+proc measure::peak_to_peak {times values from to} {
+    lassign [extremes $times $values $from $to] low high
+    return [expr {$high - $low}]
+}
+
+# Least distance to either rail over from..to
+proc measure::rail_margin {times values from to supply} {
+    lassign [extremes $times $values $from $to] low high
+    return [expr {min($low, $supply - $high)}]
+}
+
+# Lock: the earliest time after which, up to the end of the preamble,
+# the detector averaged over the window stays within det_tolerance of zero
+# and the control within control_tolerance of its mean over the last window.
+# A run that never locks reports its full length.
+proc measure::lock_time {times detector control preamble_end {window 200e-9} {det_tolerance 0.015} {control_tolerance 0.05} {step 1e-9}} {
+    check_series $times $detector "the detector"
+    check_series $times $control "the control"
+    set start [lindex $times 0]
+    set length [lindex $times end]
+    if {$preamble_end - $window < $start} {
+        error "measure: the preamble ends at $preamble_end, within one window of the start"
+    }
+    set control_mean [mean $times $control [expr {$preamble_end - $window}] $preamble_end]
+
+    # window averages from the exact running integral, so that the carrier
+    # residue on the detector cannot alias into them
+    set count [expr {int(floor(($preamble_end - $start - $window) / $step + 1e-9))}]
+    set ends {}
+    set starts {}
+    for {set n 0} {$n <= $count} {incr n} {
+        set time [expr {$preamble_end - ($count - $n) * $step}]
+        lappend ends $time
+        lappend starts [expr {max($start, $time - $window)}]
+    }
+    set sums [running_integral $times $detector]
+    set upper [integral_at $times $detector $sums $ends]
+    set lower [integral_at $times $detector $sums $starts]
+    set levels [resample $times $control [lindex $ends 0] $preamble_end $step]
+
+    set locked_from {}
+    for {set n $count} {$n >= 0} {incr n -1} {
+        set average [expr {([lindex $upper $n] - [lindex $lower $n]) / $window}]
+        set offset [expr {abs([lindex $levels $n] - $control_mean)}]
+        if {abs($average) > $det_tolerance || $offset > $control_tolerance} {
+            break
+        }
+        set locked_from [lindex $ends $n]
+    }
+    if {$locked_from eq {}} {
+        return $length
+    }
+    return $locked_from
+}
+
+# Bit errors at the bit centres for the best single latency.
+# Returns {errors latency}, the latency in the middle of the widest run of
+# latencies that give the fewest errors; a level above threshold reads as one.
+proc measure::bit_errors {times output bits first_edge bit_time threshold max_latency {step 10e-12}} {
+    check_series $times $output "the data output"
+    if {[llength $bits] == 0} {
+        error "measure: no bits to compare"
+    }
+    set count [llength $bits]
+    set to [expr {$first_edge + $count * $bit_time + $max_latency}]
+    set grid [resample $times $output $first_edge $to $step]
+    set latencies [expr {int(round($max_latency / $step))}]
+    set tally {}
+    for {set shift 0} {$shift <= $latencies} {incr shift} {
+        set errors 0
+        set k 0
+        foreach bit $bits {
+            set n [expr {int(round((($k + 0.5) * $bit_time) / $step)) + $shift}]
+            set read [expr {[lindex $grid $n] > $threshold ? 1 : 0}]
+            if {$read != $bit} {
+                incr errors
+            }
+            incr k
+        }
+        lappend tally $errors
+    }
+    set best [tcl::mathfunc::min {*}$tally]
+    set widest 0
+    set middle 0
+    set run 0
+    for {set shift 0} {$shift <= $latencies} {incr shift} {
+        if {[lindex $tally $shift] == $best} {
+            incr run
+            if {$run > $widest} {
+                set widest $run
+                set middle [expr {$shift - ($run - 1) / 2.0}]
+            }
+        } else {
+            set run 0
+        }
+    }
+    return [list $best [expr {$middle * $step}]]
+}
+
+# Vertical eye opening: least one minus greatest zero, at the best phase.
+# Returns {opening latency}; a closed eye gives a negative opening.
+proc measure::eye_height {times signal bits first_edge bit_time max_latency {step 10e-12}} {
+    check_series $times $signal "the slicer input"
+    set ones [lsearch -all -exact $bits 1]
+    set zeros [lsearch -all -exact $bits 0]
+    if {[llength $ones] == 0 || [llength $zeros] == 0} {
+        error "measure: an eye needs both ones and zeros"
+    }
+    set count [llength $bits]
+    set to [expr {$first_edge + $count * $bit_time + $max_latency}]
+    set grid [resample $times $signal $first_edge $to $step]
+    set per_bit [expr {$bit_time / $step}]
+    set best {}
+    set best_latency {}
+    set latencies [expr {int(round($max_latency / $step))}]
+    for {set shift 0} {$shift <= $latencies} {incr shift} {
+        set low Inf
+        foreach k $ones {
+            set low [expr {min($low, [lindex $grid [expr {int(round($k * $per_bit)) + $shift}]])}]
+        }
+        set high -Inf
+        foreach k $zeros {
+            set high [expr {max($high, [lindex $grid [expr {int(round($k * $per_bit)) + $shift}]])}]
+        }
+        set opening [expr {$low - $high}]
+        if {$best eq {} || $opening > $best} {
+            set best $opening
+            set best_latency [expr {$shift * $step}]
+        }
+    }
+    return [list $best $best_latency]
+}
+
+# Phase margin from loop-gain points {frequency magnitude_db phase_deg}.
+# The phase is that of the loop gain whose -180 degrees is instability.
+proc measure::phase_margin {points} {
+    if {[llength $points] < 2} {
+        error "measure: a loop gain needs at least two frequencies"
+    }
+    set previous {}
+    foreach point $points {
+        if {[llength $point] != 3} {
+            error "measure: loop-gain point '$point' is not frequency, dB and degrees"
+        }
+        lassign $point frequency gain phase
+        foreach value $point {
+            if {![string is double -strict $value]} {
+                error "measure: loop-gain point '$point' holds a non-number"
+            }
+        }
+        if {$previous ne {}} {
+            lassign $previous f0 g0 p0
+            if {$g0 >= 0 && $gain < 0} {
+                set share [expr {$g0 / ($g0 - $gain)}]
+                set crossing [expr {exp(log($f0) + $share * (log($frequency) - log($f0)))}]
+                set at_crossing [expr {$p0 + $share * ($phase - $p0)}]
+                return [list [expr {180.0 + $at_crossing}] $crossing]
+            }
+        }
+        set previous $point
+    }
+    error "measure: the loop gain never crosses 0 dB between [lindex $points 0 0] and [lindex $points end 0] Hz"
+}

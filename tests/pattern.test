@@ -1,0 +1,37 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl pattern.tcl]
+
+test prbs-1 {PRBS7 opens with the seed and holds 64 ones in 127 bits} -body {
+    set bits [pattern::prbs7]
+    list [join [lrange $bits 0 13] ""] [llength $bits] [llength [lsearch -all -exact $bits 1]]
+} -result {11111110000001 127 64}
+
+test prbs-2 {PRBS7 repeats after 127 bits and not before} -body {
+    set bits [pattern::prbs7 254]
+    set first [lrange $bits 0 126]
+    set repeats [expr {$first eq [lrange $bits 127 end]}]
+    set shifted 0
+    for {set shift 1} {$shift < 127} {incr shift} {
+        if {[lrange $bits $shift [expr {$shift + 126}]] eq $first} {
+            incr shifted
+        }
+    }
+    list $repeats $shifted
+} -result {1 0}
+
+test preamble-1 {the preamble is 1010, starting with a one} -body {
+    join [pattern::preamble 6] ""
+} -result 101010
+
+test ones-time-1 {time in ones rises only during ones} -body {
+    pattern::ones_time {1 1 0 1 0 0} 5.0
+} -result {0 0 10.0 10.0 15.0 10.0 20.0 15.0 30.0 15.0}
+
+test ones-time-2 {the packet is preamble, PRBS7, then the extra bits} -body {
+    set packet [pattern::packet {1 1 1}]
+    list [llength $packet] [lrange $packet end-2 end] [lrange $packet 398 401]
+} -result {530 {1 1 1} {1 0 1 1}}
+
+cleanupTests
