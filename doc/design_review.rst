@@ -57,3 +57,43 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - low
      - The bench inductor has both a series and a parallel resistor, Q = 5 and flat to first order.
      - ``benches/tank.inc``; ``offset`` slope
+   * - S1
+     - The lock runs started L at +10 % from VDD, the nearer rail, and so hid a slow lock from 0 V. At ss_cold, 1.62 V, the lock point sits near 1 V and a discharged filter capacitor starts 1 V away.
+     - high
+     - Every chain run starts vctrl at 0 V, the discharged filter capacitor, which is the farther rail for every lock point the varactor bench finds. The runs from VDD are kept as rows of their own for L at +10 %. The varactor was resized so that the centre at 0 V is above 2.016 GHz at every corner (B3).
+     - chain ``lock_time`` at every corner; ``lock_time_from_vdd`` and ``bit_errors_from_vdd``
+   * - S2
+     - With a plain window at +-40 mV, a locked loop receiving 24 ones in a row sees its 300 ns average pass 40 mV after about 32 ns, returns to the 24 uA tail and moves vctrl by about 115 mV.
+     - high
+     - The coarse detector has hysteresis. It starts acquiring, enters tracking once the average has stayed inside +-40 mV for 300 ns, and leaves only above about 190 mV (173 mV at ff_cold).
+     - ``control_ripple_long_run``: the chain appends 24 ones to the PRBS7; ``make ota-range``
+   * - S3
+     - The centre error divided an offset taken at the OTA input by the slope taken at the detector output, so every sample read about 25 % low.
+     - medium
+     - The offset bench takes both at the OTA input. The slope comes from the RF-CF outputs for tank centres 20 MHz either side of 2.016 GHz, and the offset is the OTA's zero-current point referred to the same nodes.
+     - ``centre_error``
+   * - B1
+     - A single Gilbert cell read -62 to -87 mV at 90 degrees, about 100 MHz of centre error, because the lower pair switches later than the upper quad.
+     - high
+     - Two half-current cells on the same loads, one with each input on top, so the two delays cancel.
+     - ``make gilbert``; ``centre_error``
+   * - B2
+     - Plain resistor-loaded limiter stages gave 2.3 to 2.9x at 2.25 GHz, short of 3.2x, because the next stage's Miller load holds the pole near 2.8 GHz.
+     - medium
+     - Every pair has a cascode with its gate on vdd, and vcmi was raised to about 1.2 V. Stage 3 still gives 2.2 to 3.0x, and 34 mV gives 0.88 of full output at ss_hot. Still open.
+     - ``make limiter``; chain ``eye_height``
+   * - B3
+     - The varactor's C-V turns back up below about 0.7 V, because at vctrl = 0 its gate is near flat band. With 320 um2 the centre at 0 V was 1899 MHz at ss_cold with L at +10 %, so a start from 0 V would drive vctrl into the rail.
+     - high
+     - 220 um2, which puts the centre at 0 V above 2.016 GHz at every corner while keeping the tuning gain above 600 MHz/V.
+     - ``make varactor``; chain ``lock_time``
+   * - B4
+     - A DC operating point leaves the coarse detector tracking, so a run from a rail crept at 0.24 V/us until the average passed the leave threshold.
+     - medium
+     - The chain starts the detector's timer at vdd, as the far comparators hold it during a supply ramp. A supply-ramp run has not been made.
+     - chain ``lock_time``
+   * - B5
+     - The lock measure resampled the detector on a 1 ns grid, where the 3.5 and 4.5 GHz residue aliased to about -18 mV, so a locked loop read as unlocked.
+     - high
+     - Averages come from the exact running integral of the simulated waveform.
+     - ``tests/measure.test`` case lock-7

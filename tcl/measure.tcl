@@ -44,28 +44,41 @@ proc measure::value_at {times values time} {
     return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
-# Values on a uniform grid from..to, step apart
-proc measure::resample {times values from to step} {
-    check_series $times $values "a resampled waveform"
-    set i [index_at $times $from]
-    index_at $times $to
-    set count [expr {int(round(($to - $from) / $step)) + 1}]
+# For ascending times, the index of the sample that starts each one's segment
+proc measure::segments {times wanted} {
     set last [expr {[llength $times] - 1}]
-    set grid {}
-    for {set n 0} {$n < $count} {incr n} {
-        set time [expr {$from + $n * $step}]
+    set first [lindex $times 0]
+    set final [lindex $times $last]
+    set found {}
+    set i 0
+    foreach time $wanted {
+        if {$time < $first || $time > $final} {
+            error "measure: time $time lies outside the waveform ($first to $final)"
+        }
         while {$i < $last - 1 && [lindex $times $i+1] <= $time} {
             incr i
         }
+        lappend found $i
+    }
+    return $found
+}
+
+# Values on a uniform grid from..to, step apart
+proc measure::resample {times values from to step} {
+    check_series $times $values "a resampled waveform"
+    set count [expr {int(round(($to - $from) / $step)) + 1}]
+    set wanted {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend wanted [expr {$from + $n * $step}]
+    }
+    index_at $times $to
+    set grid {}
+    foreach time $wanted i [segments $times $wanted] {
         set t0 [lindex $times $i]
         set t1 [lindex $times $i+1]
         set v0 [lindex $values $i]
         set v1 [lindex $values $i+1]
-        if {$t1 > $t0} {
-            set share [expr {min(1.0, max(0.0, ($time - $t0) / ($t1 - $t0)))}]
-        } else {
-            set share 1.0
-        }
+        set share [expr {$t1 > $t0 ? min(1.0, max(0.0, ($time - $t0) / ($t1 - $t0))) : 1.0}]
         lappend grid [expr {$v0 + ($v1 - $v0) * $share}]
     }
     return $grid
@@ -86,15 +99,7 @@ proc measure::running_integral {times values} {
 # the waveform taken as straight between samples
 proc measure::integral_at {times values sums wanted} {
     set results {}
-    set i 0
-    set last [expr {[llength $times] - 1}]
-    foreach time $wanted {
-        if {$time < [lindex $times 0] || $time > [lindex $times $last]} {
-            error "measure: time $time lies outside the waveform ([lindex $times 0] to [lindex $times $last])"
-        }
-        while {$i < $last - 1 && [lindex $times $i+1] <= $time} {
-            incr i
-        }
+    foreach time $wanted i [segments $times $wanted] {
         set t0 [lindex $times $i]
         set t1 [lindex $times $i+1]
         set v0 [lindex $values $i]
