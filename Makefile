@@ -19,7 +19,7 @@ test: stimulus
 
 # whole chain, typical corner, nominal tank
 chain: stimulus
-	$(SIGNOFF) sim $(CONFIG) chain --corner tt --at lerr=0
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt --at lerr=0 --at start_high=0
 
 signoff: stimulus
 	$(SIGNOFF) run $(CONFIG)
