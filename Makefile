@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 STIMULUS := tests/cases/fsk_packet.inc
 RUN_BITS := 111111111111111111111111
 
-.PHONY: all stimulus test chain check signoff limiter varactor ota-range gilbert slicer bias blocks clean
+.PHONY: all stimulus test chain check signoff limiter varactor ota-range gilbert slicer bias blocks plots clean
 
 all: stimulus test
 
@@ -50,3 +50,8 @@ blocks: bias limiter varactor ota-range gilbert slicer
 
 clean:
 	rm -rf build spec
+
+# vctrl and eye pictures from the last sign-off run, into doc/plots
+RUNS = build/signoff/daufsk/spec/chain
+plots:
+	tclsh tcl/plots.tcl doc/plots $(filter-out %start_high_1,$(wildcard $(RUNS)/*_lerr_*))

@@ -41,6 +41,12 @@ Our own rows, in the same run:
 
 The ripple rows are tight at ss_cold with L at -10 %. There the coarse detector is still acquiring when the PRBS7 starts, because its 300 ns average only settles inside the window about 0.9 us after the detector has crossed zero, and the timer adds 300 ns. What is still open is listed in `signoff/pending`: the real-number model and its two rows, the layouts, three of the planted faults and the later sweeps.
 
+The control voltage of each corner run, from 0 V through lock (the dashed line is the end of the preamble), and the slicer-input eye at tt with the nominal tank over the PRBS7. Both are schematic results of the sign-off run above, drawn by `make plots`.
+
+![vctrl from 0 V at every corner](doc/plots/vctrl_lock.png)
+
+![slicer-input eye at tt](doc/plots/eye_tt.png)
+
 ## Running it
 
 The simulator, the SKY130 kit under `PDK_ROOT` and the `signoff` command must be installed; `tclsh` with tcltest runs the measurements' tests. Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
