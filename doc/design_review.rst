@@ -98,7 +98,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - Averages come from the exact running integral of the simulated waveform.
      - ``tests/measure.test`` case lock-7
    * - B6
-     - The coarse detector's 300 ns average reaches the +-40 mV window only about 0.9 us after the detector crosses zero, and the timer adds 300 ns, so a loop that locks late still acquires when the data begins. At ss_cold with L at -10 % (lock at 1.27 us) the ripple over the PRBS7 is 85 mV and over the PRBS7 with 24 ones 97.9 mV.
+     - The coarse detector's 300 ns average reached the +-40 mV window only about 0.9 us after the detector crossed zero, and the timer adds 300 ns, so a loop that locks late still acquired when the data began. At ss_cold with L at -10 % (lock at 1.27 us) the ripple over the PRBS7 was 85 mV and over the PRBS7 with 24 ones 97.9 mV.
      - medium
-     - None yet. Both rows are met with little margin; a faster average would let a long run trip the leave threshold (S2), so this waits for the corner work.
+     - A switched 70 kohm path makes the average about 100 ns while acquiring; tracking keeps 300 ns so that S2 stays fixed. The same case then read 64.8 mV on both rows.
      - ``control_ripple`` and ``control_ripple_long_run`` at ss_cold

@@ -38,6 +38,17 @@ XC6 averagen vss sky130_fd_pr__cap_mim_m3_1 W=28.13 L=28.13
 CWaveragep averagep vss 15f $ estimated wire
 CWaveragen averagen vss 15f $ estimated wire
 
+* faster average while acquiring
+* A 70 kohm path beside XR5 and XR6 brings the average to about 100 ns, so it
+* comes back inside the window soon after the loop has centred. Tracking keeps
+* the full 300 ns, which a long run of one tone must not trip.
+XR7 filterp speedp vss sky130_fd_pr__res_high_po W=0.35 L=75
+XR8 filtern speedn vss sky130_fd_pr__res_high_po W=0.35 L=75
+XM63 speedp acquire averagep vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM64 speedp track averagep vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM65 speedn acquire averagen vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM66 speedn track averagen vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * window comparators
 * Each trips once its plus input exceeds the minus input by the drop of half its tail
 * current across the source resistor (times the slope factor). Outputs fall outside.
