@@ -45,7 +45,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
    * - R7
      - The limiters were budgeted from 45 mV, but V2 at 1.75 GHz with L at -10 % is only about 34 mV. Unequal tone amplitudes at V2 then shift the detector average by about 40 mV.
      - medium
-     - Budget from 34 mV, at least 3.2x a stage at 2.25 GHz. The first cut reaches 0.88 of full output at 34 mV at ss_hot and stage 3 gives 2.2 to 3.0x (see the limiter notes).
+     - Budget from 34 mV, at least 3.2x a stage at 2.25 GHz. The first cut reaches 0.89 of full output at 34 mV at ss_hot and stage 3 gives 2.2 to 3.0x (see the limiter notes).
      - ``make limiter``; chain ``eye_height``
    * - R8
      - CI time holds only if one chain run stays under about 8 minutes.
@@ -80,7 +80,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
    * - B2
      - Plain resistor-loaded limiter stages gave 2.3 to 2.9x at 2.25 GHz, short of 3.2x, because the next stage's Miller load holds the pole near 2.8 GHz.
      - medium
-     - Every pair has a cascode with its gate on vdd, and vcmi was raised to about 1.2 V. Stage 3 still gives 2.2 to 3.0x, and 34 mV gives 0.88 of full output at ss_hot. Still open.
+     - Every pair has a cascode with its gate on vdd, and vcmi was raised to about 1.2 V. Stage 3 still gives 2.2 to 3.0x, and 34 mV gives 0.89 of full output at ss_hot. Still open, and listed.
      - ``make limiter``; chain ``eye_height``
    * - B3
      - The varactor's C-V turns back up below about 0.7 V, because at vctrl = 0 its gate is near flat band. With 320 um2 the centre at 0 V was 1899 MHz at ss_cold with L at +10 %, so a start from 0 V would drive vctrl into the rail.
