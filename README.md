@@ -15,19 +15,19 @@ The centre of the network, 1/sqrt(L(C1+C2)), drifts with process, temperature an
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads, no layout yet), in the sign-off run `signoff run signoff/daufsk.toml` at this revision. Each row is run at tt, ss_cold, ss_hot and ff_cold with L at -10 % and +10 %, and the worst case is shown. Every run starts vctrl at 0 V, the discharged filter capacitor.
+Every figure below comes from the schematic (transistors with estimated wire loads, no layout yet), in the sign-off run `signoff run signoff/daufsk.toml` that `make check` makes at this revision. Each row is run at tt, ss_cold, ss_hot and ff_cold with L at -10 % and +10 %, and the worst case is shown. These runs start vctrl at 0 V, the discharged filter capacitor.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Bit errors, typical corner, nominal L | 0 | 0 | tt |
 | Supply current, typical corner | at most 18 mA | 9.25 mA | tt |
-| Lock time from a rail | at most 2 us | 1.284 us | ss_hot, L -10 % |
+| Lock time from a rail | at most 2 us | 1.258 us | ss_cold, L -10 % |
 | Bit errors over the PRBS7 after lock | 0 | 0 | every run |
 | Slicer-input eye height | at least 80 mV | 553 mV | ff_cold, L +10 % |
-| Control ripple after lock | at most 100 mV | 85.2 mV | ss_cold, L -10 % |
-| Control margin to either rail | at least 0.2 V | 0.424 V | ss_cold, L -10 % |
+| Control ripple after lock | at most 100 mV | 64.8 mV | ss_cold, L -10 % |
+| Control margin to either rail | at least 0.2 V | 0.437 V | ss_cold, L -10 % |
 | Loop phase margin | at least 45 degrees | 82.4 degrees | ss_cold, L +10 % |
-| Centre error, 40 mismatch samples | at most 50 MHz | 22.6 MHz | ss_cold, sample 32 |
+| Centre error, 40 mismatch samples | at most 50 MHz | 22.4 MHz | ss_cold, sample 5 |
 | Model eye height against the transistors | at most 15 % | not measured, the model is not built | |
 | Model bit errors at 30 mV, L off by 15 % (stretch) | 0 | not measured, the model is not built | |
 
@@ -35,11 +35,11 @@ Our own rows, in the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Lock time from VDD, L +10 % | at most 2 us | 1.246 us | ss_hot |
+| Lock time from VDD, L +10 % | at most 2 us | 1.211 us | ss_hot |
 | Bit errors after a start from VDD, L +10 % | 0 | 0 | every corner |
-| Control peak to peak over the PRBS7 and 24 ones after it | at most 100 mV | 97.9 mV | ss_cold, L -10 % |
+| Control peak to peak over the PRBS7 and 24 ones after it | at most 100 mV | 64.8 mV | ss_cold, L -10 % |
 
-The ripple rows are tight at ss_cold with L at -10 %. There the coarse detector is still acquiring when the PRBS7 starts, because its 300 ns average only settles inside the window about 0.9 us after the detector has crossed zero, and the timer adds 300 ns. What is still open is listed in `signoff/pending`: the real-number model and its two rows, the layouts, three of the planted faults and the later sweeps.
+The worst ripple, at ss_cold with L at -10 %, comes from a late lock: the coarse detector is still acquiring for the first 160 ns of data there, because the loop locks at 1.26 us and tracking only follows once the detector's average has stayed inside its window for 300 ns. What is still open is listed in `signoff/pending`: the real-number model and its two rows, the layouts, three of the planted faults and the later sweeps.
 
 The control voltage of each corner run, from 0 V through lock (the dashed line is the end of the preamble), and the slicer-input eye at tt with the nominal tank over the PRBS7. Both are schematic results of the sign-off run above, drawn by `make plots`.
 
