@@ -56,7 +56,7 @@ The simulator, the SKY130 kit under `PDK_ROOT` and the `signoff` command must be
 
 `make chain` runs one transient of 2.785 us, which took 7 min 10 s of CPU (one ngspice thread) at tt on the 8-core machine this revision was built on, measured from the sign-off deck of that run. The limit we hold it to is 8 minutes.
 
-Block benches run with `make limiter`, `make varactor`, `make ota-range`, `make gilbert`, `make slicer` and `make bias`. What they showed is kept in `doc/notes/`.
+`make plots` needs gnuplot (Debian's gnuplot-nox) and redraws the two pictures above from the last sign-off run. Block benches run with `make limiter`, `make varactor`, `make ota-range`, `make gilbert`, `make slicer` and `make bias`. What they showed is kept in `doc/notes/`.
 
 ## Files
 
@@ -64,7 +64,7 @@ Block benches run with `make limiter`, `make varactor`, `make ota-range`, `make 
 |---|---|
 | `spice/` | one subcircuit a file: bias, discriminator, limiter, gilbert, ota, slicer, and the top level daufsk |
 | `benches/` | ngspice decks, the chain's Tcl post script and the loop's Tcl command bench |
-| `tcl/` | the stimulus writer, the waveform reader and the measurements |
+| `tcl/` | the stimulus writer, the waveform reader, the measurements and the plot script |
 | `tests/` | tcltest files; `tests/cases/` holds their inputs and the generated FSK source |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review and the notes on each design failure |
