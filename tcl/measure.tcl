@@ -63,6 +63,11 @@ proc measure::segments {times wanted} {
     return $found
 }
 
+# Ends of segment i: t0 t1 v0 v1
+proc measure::segment {times values i} {
+    return [list [lindex $times $i] [lindex $times $i+1] [lindex $values $i] [lindex $values $i+1]]
+}
+
 # Values on a uniform grid from..to, step apart
 proc measure::resample {times values from to step} {
     check_series $times $values "a resampled waveform"
@@ -74,10 +79,7 @@ proc measure::resample {times values from to step} {
     index_at $times $to
     set grid {}
     foreach time $wanted i [segments $times $wanted] {
-        set t0 [lindex $times $i]
-        set t1 [lindex $times $i+1]
-        set v0 [lindex $values $i]
-        set v1 [lindex $values $i+1]
+        lassign [segment $times $values $i] t0 t1 v0 v1
         set share [expr {$t1 > $t0 ? min(1.0, max(0.0, ($time - $t0) / ($t1 - $t0))) : 1.0}]
         lappend grid [expr {$v0 + ($v1 - $v0) * $share}]
     }
@@ -100,10 +102,7 @@ proc measure::running_integral {times values} {
 proc measure::integral_at {times values sums wanted} {
     set results {}
     foreach time $wanted i [segments $times $wanted] {
-        set t0 [lindex $times $i]
-        set t1 [lindex $times $i+1]
-        set v0 [lindex $values $i]
-        set v1 [lindex $values $i+1]
+        lassign [segment $times $values $i] t0 t1 v0 v1
         set span [expr {$time - $t0}]
         set slope [expr {$t1 > $t0 ? ($v1 - $v0) / ($t1 - $t0) : 0.0}]
         lappend results [expr {[lindex $sums $i] + $v0 * $span + 0.5 * $slope * $span * $span}]
