@@ -54,7 +54,7 @@ The simulator, the SKY130 kit under `PDK_ROOT` and the `signoff` command must be
     make chain    # the whole chain at typical with the nominal tank
     make check    # the Tcl tests, then the whole sign-off run
 
-`make chain` runs one transient of 2.785 us, which took 7 min 10 s of CPU (one ngspice thread) at tt on the 8-core machine this revision was built on, measured from the sign-off deck of that run. The limit we hold it to is 8 minutes.
+`make chain` runs one transient of 2.785 us. On this revision it took 7 min 20 s of CPU in all (ngspice on one thread plus the Tcl post script), measured with `/usr/bin/time make chain` with nothing else running on the 8-core machine. The limit we hold it to is 8 minutes.
 
 `make plots` needs gnuplot (Debian's gnuplot-nox) and redraws the two pictures above from the last sign-off run. Block benches run with `make limiter`, `make varactor`, `make ota-range`, `make gilbert`, `make slicer` and `make bias`. What they showed is kept in `doc/notes/`.
 
