@@ -76,7 +76,6 @@ proc measure::resample {times values from to step} {
     for {set n 0} {$n < $count} {incr n} {
         lappend wanted [expr {$from + $n * $step}]
     }
-    index_at $times $to
     set grid {}
     foreach time $wanted i [segments $times $wanted] {
         lassign [segment $times $values $i] t0 t1 v0 v1

@@ -61,7 +61,8 @@ set script [open [file join $work plots.gp] w]
 puts $script "set terminal pngcairo size 800,480 font ',10'"
 puts $script "set output '[file join $output vctrl_lock.png]'"
 puts $script "set xlabel 'time (us)'\nset ylabel 'vctrl (V)'\nset key bottom right\nset grid"
-puts $script "set arrow from 2.0, graph 0 to 2.0, graph 1 nohead dashtype 2"
+set edge [expr {$preamble_end * 1e6}]
+puts $script "set arrow from $edge, graph 0 to $edge, graph 1 nohead dashtype 2"
 puts $script "plot [join $curves {, }]"
 if {[info exists eye_title]} {
     puts $script "set output '[file join $output eye_tt.png]'"
