@@ -8,8 +8,6 @@ XC2 inn gaten sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 * about 37 kohm, high-pass corner near 15 MHz
 XR1 gatep vcmi vss sky130_fd_pr__res_high_po W=0.35 L=40
 XR2 gaten vcmi vss sky130_fd_pr__res_high_po W=0.35 L=40
-CW1 gatep vss 5f $ estimated wire
-CW2 gaten vss 5f $ estimated wire
 
 * stage 1
 * 15 uA/um, near moderate inversion for gm/Id without too much gate load
@@ -19,30 +17,26 @@ XM12 mid1p gaten tail1 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.
 XM13 stage1n vdd mid1n vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XM14 stage1p vdd mid1p vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * 1.2 mA tail, 240 um at 5 uA/um
-XM15 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 W=240 L=0.5 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+XM15 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 W=240 L=0.5 nf=16 ad=34.8 as=39.15 pd=244.6 ps=275.2
 * about 600 ohm, 0.36 V drop at typical
 XR11 vdd stage1n vss sky130_fd_pr__res_high_po W=2.85 L=4
 XR12 vdd stage1p vss sky130_fd_pr__res_high_po W=2.85 L=4
-CW11 stage1p vss 3f $ estimated wire
-CW12 stage1n vss 3f $ estimated wire
 
 * stage 2
 XM21 mid2n stage1p tail2 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XM22 mid2p stage1n tail2 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XM23 stage2n vdd mid2n vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XM24 stage2p vdd mid2p vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XM25 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 W=240 L=0.5 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+XM25 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 W=240 L=0.5 nf=16 ad=34.8 as=39.15 pd=244.6 ps=275.2
 XR21 vdd stage2n vss sky130_fd_pr__res_high_po W=2.85 L=4
 XR22 vdd stage2p vss sky130_fd_pr__res_high_po W=2.85 L=4
-CW21 stage2p vss 3f $ estimated wire
-CW22 stage2n vss 3f $ estimated wire
 
 * stage 3
 XM31 mid3n stage2p tail3 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XM32 mid3p stage2n tail3 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XM33 outn vdd mid3n vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XM34 outp vdd mid3p vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XM35 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 W=240 L=0.5 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+XM35 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 W=240 L=0.5 nf=16 ad=34.8 as=39.15 pd=244.6 ps=275.2
 * about 380 ohm. The smaller drop (0.23 V) is for the Gilbert quad's headroom.
 XR31 vdd outn vss sky130_fd_pr__res_high_po W=2.85 L=2
 XR32 vdd outp vss sky130_fd_pr__res_high_po W=2.85 L=2
