@@ -50,7 +50,7 @@ proc figure {text name} {
 }
 
 # lock point from the discriminator sweep
-set text [simulate lockpoint ".param lerr=$lerr\n.include \"[file join $benches varactor_sweep.inc]\""]
+set text [simulate lockpoint ".param lerr=$lerr\n.include \"[file join $benches loop_lock.inc]\""]
 set vlock [figure $text vlock_v]
 if {$vlock < 0} {
     error "loop: the discriminator has no lock point at lerr = $lerr"

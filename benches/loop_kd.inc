@@ -15,5 +15,7 @@ xslicer vdd 0 detn detp dout nbias slicer
 xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 vcontrol vctrl 0 {vhold}
 .save v(detp) v(detn)
-.tran 10p 300n
-.measure tran detector avg par('v(detp)-v(detn)') from=140n to=300n
+* 40 ns covers the couplings' settling from the operating point; the average spans eight 1010 periods
+.tran 10p 120n
+.options klu
+.measure tran detector avg par('v(detp)-v(detn)') from=40n to=120n

@@ -22,9 +22,10 @@ ibias vddb ibias_src 50u
 rbias ibias_src ibias 50
 xbias vddb 0 ibias nbias vcm1 vcmi vbl bias
 
-* tank centre: 2.016 GHz, then 20 MHz low, then 20 MHz high. The operating
-* point has no RF and settles in tracking, which is where lock sits.
-vcentre centre 0 pwl(0 2.016 120n 2.016 121n 1.996 220n 1.996 221n 2.036 320n 2.036)
+* tank centre 20 MHz low, then 20 MHz high. The detector is linear over
+* +-20 MHz, so the response at 2.016 GHz is the mean of the two. Each half
+* settles for 40 ns, four RF-CF time constants, before its 30 ns average.
+vcentre centre 0 pwl(0 1.996 70n 1.996 71n 2.036 140n 2.036)
 
 * 1010 data: the tone in use, and the phase the bench tank gives it
 vbit bit 0 pulse(1 0 5n 10p 10p 4.99n 10n)
@@ -51,29 +52,26 @@ xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 * control held near its lock level; the OTA current flows into vhold
 vcontrol vctrl 0 {vhold}
 
-.tran 10p 320n
+.tran 10p 140n
 .save v(xota.filterp) v(xota.filtern) i(vcontrol) v(xota.acquire)
+.options klu
 
 .control
 run
-meas tran plus_mid avg v(xota.filterp) from=70n to=120n
-meas tran minus_mid avg v(xota.filtern) from=70n to=120n
-meas tran plus_low avg v(xota.filterp) from=170n to=220n
-meas tran minus_low avg v(xota.filtern) from=170n to=220n
-meas tran plus_high avg v(xota.filterp) from=270n to=320n
-meas tran minus_high avg v(xota.filtern) from=270n to=320n
-meas tran current_mid avg i(vcontrol) from=70n to=120n
-meas tran current_low avg i(vcontrol) from=170n to=220n
-meas tran current_high avg i(vcontrol) from=270n to=320n
-meas tran acquire_max max v(xota.acquire) from=0 to=320n
+meas tran plus_low avg v(xota.filterp) from=40n to=70n
+meas tran minus_low avg v(xota.filtern) from=40n to=70n
+meas tran plus_high avg v(xota.filterp) from=110n to=140n
+meas tran minus_high avg v(xota.filtern) from=110n to=140n
+meas tran current_low avg i(vcontrol) from=40n to=70n
+meas tran current_high avg i(vcontrol) from=110n to=140n
+meas tran acquire_max max v(xota.acquire) from=0 to=140n
 
 * slope and offset both at the OTA input
-let input_mid = plus_mid - minus_mid
 let input_low = plus_low - minus_low
 let input_high = plus_high - minus_high
 let slope = (input_high - input_low) / 40
 let transconductance = (current_high - current_low) / (input_high - input_low)
-let offset = current_mid / transconductance
+let offset = (current_low + current_high) / 2 / transconductance
 let error = abs(offset / slope)
 let slope_mv = slope * 1e3
 let offset_mv = offset * 1e3
