@@ -41,11 +41,4 @@ XR6 vdd outn vss sky130_fd_pr__res_high_po W=5.73 L=11
 * 392 fF, with the wiring and the loads outside, puts the pole near 600 MHz
 XC5 outp vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 XC6 outn vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14
-
-CW1 outp vss 15f $ estimated wire
-CW2 outn vss 15f $ estimated wire
-CW3 lop vss 5f $ estimated wire
-CW4 lon vss 5f $ estimated wire
-CW5 rfp vss 5f $ estimated wire
-CW6 rfn vss 5f $ estimated wire
 .ends gilbert
