@@ -3,9 +3,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/daufsk.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 STIMULUS := tests/cases/fsk_packet.inc
-RUN_BITS := 111111111111111111111111
+RUN_BITS := 1111111111111111111111111111111
+LAYOUTS := limiter gilbert
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all stimulus test chain check signoff limiter varactor ota-range gilbert slicer bias blocks plots clean
+.PHONY: all stimulus test chain check signoff layout limiter varactor ota-range gilbert slicer bias blocks varactor-nqs crossings plots clean
 
 all: stimulus test
 
@@ -21,10 +23,22 @@ test: stimulus
 chain: stimulus
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt --at lerr=0 --at start_high=0
 
-signoff: stimulus
+# drawn blocks alone first, then the whole chain
+signoff: stimulus layout
+	$(SIGNOFF) run signoff/limiter.toml
+	$(SIGNOFF) run signoff/gilbert.toml
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff
+
+# drawn blocks, from their Magic scripts into build/layout
+layout:
+	mkdir -p build/layout
+	for cell in $(LAYOUTS); do \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$cell.tcl </dev/null) || exit 1; \
+	  rm -f build/layout/$$cell.spice; \
+	  (cd build/layout && BLOCK=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl </dev/null) || exit 1; \
+	  test -s build/layout/$$cell.spice || { echo "layout: no extracted netlist for $$cell" >&2; exit 1; }; done
 
 # block benches, recorded in doc/notes
 limiter:
@@ -48,10 +62,34 @@ bias:
 
 blocks: bias limiter varactor ota-range gilbert slicer
 
+# longest run of each tone at the worst corner, recorded in doc/notes/ota-run-length.md
+.PHONY: run-length
+run-length: tests/cases/run_ladder.inc
+	for lerr in -0.1 0.1; do $(SIGNOFF) sim $(CONFIG) run_length --corner ff_cold --at lerr=$$lerr || exit 1; done
+
+tests/cases/run_ladder.inc: tcl/stimulus.tcl tcl/pattern.tcl
+	tclsh tcl/stimulus.tcl --ladder $@
+
+# varactor with NQS switched on in a run-time copy of the kit's card, an estimate
+NQS_CASES := ss_cold:-0.1 ss_cold:0.1 ss_hot:-0.1 ss_hot:0.1 ff_cold:-0.1 ff_cold:0.1 tt:0
+varactor-nqs:
+	for case in $(NQS_CASES); do corner=$${case%%:*}; lerr=$${case#*:}; \
+	  rm -rf build/varactor-nqs/$$corner$$lerr; \
+	  $(SIGNOFF) sim $(CONFIG) varactor --corner $$corner --at lerr=$$lerr --out build/varactor-nqs/$$corner$$lerr || exit 1; \
+	  tclsh benches/varactor_nqs.tcl build/varactor-nqs/$$corner$$lerr/spec/varactor/*/ || exit 1; done
+
+# block benches at the crossings of the ranges, recorded in doc/notes
+CROSSINGS := ss_cold_high_vdd ff_hot_low_vdd ff_hot ff_cold_high_rc ss_cold_low_rc ss_hot_low_rc tt_high_rc tt_low_rc
+crossings:
+	for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim benches/crossings.toml bias limiter ota_range gilbert slicer --corner $$corner --out build/crossings/$$corner || exit 1; \
+	  $(SIGNOFF) sim benches/crossings.toml varactor --corner $$corner --at lerr=-0.1,0.1 --out build/crossings/$$corner-varactor || exit 1; done
+
 clean:
 	rm -rf build spec
 
 # vctrl and eye pictures from the last sign-off run, into doc/plots
 RUNS = build/signoff/daufsk/spec/chain
-plots:
+plots: layout
 	tclsh tcl/plots.tcl doc/plots $(filter-out %start_high_1,$(wildcard $(RUNS)/*_lerr_*))
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; done

@@ -1,26 +1,31 @@
-* daufsk chain: 1010 preamble, PRBS7, then 24 ones, at 200 Mb/s
+* daufsk chain: 1010 preamble, PRBS7, then 31 ones, at 200 Mb/s
 .param lerr=0
 .param start_high=0
 .param amp=60m
-.param vstart={start_high > 0.5 ? vdd : 0}
 
 .include ../spice/daufsk.spice
 .include fsk_source.inc
 .include tank.inc
 
 * supply and bias
-vdd vdd 0 {vdd}
+* The supply ramps from 0 V in 200 ns, which the 2 us preamble has to absorb, so
+* keep the ramp short here. benches/startup.sp covers slow ramps.
+.param ramp=200n
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
 ibias vdd ibias_src 50u
 rbias ibias_src ibias 50
 
 xdut vdd 0 inp inn lp ln ibias vctrl dout daufsk
 xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 
-* Filter capacitor discharged and the coarse detector acquiring, as at
-* power-up, where its far comparators hold the timer at vdd while the supply
-* rises. A DC operating point with no RF would settle in tracking instead.
-.ic v(vctrl)={vstart} v(xdut.xota.timer)={vdd}
-.tran 10p 2.785u
+* A start from VDD ties vctrl to the supply through the ramp and lets go at its
+* end. A conditional .ic is not an option because .if breaks the kit's parameters
+* in ngspice, so rows that start from 0 V keep this switch open throughout.
+vhold hold 0 pwl(0 {start_high > 0.5 ? 1 : 0} {ramp} {start_high > 0.5 ? 1 : 0} {ramp+1n} 0)
+shold vdd vctrl hold 0 startswitch
+.model startswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+.options klu
+.tran 10p 2.82u
 .save v(xdut.detp) v(xdut.detn) v(vctrl) v(dout) v(vdd) i(vdd)
 
 .control

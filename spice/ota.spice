@@ -31,23 +31,25 @@ XC4 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=68.8 L=68.8
 CWvctrl vctrl vss 30f $ estimated wire
 
 * coarse average
-XR5 filterp averagep vss sky130_fd_pr__res_high_po W=0.35 L=149.56 $ 150 kohm, 300 ns with XC5 and the comparator gates
+XR5 filterp averagep vss sky130_fd_pr__res_high_po W=0.35 L=299 $ 300 kohm, 600 ns with XC5 and the comparator gates
 XC5 averagep vss sky130_fd_pr__cap_mim_m3_1 W=28.13 L=28.13
-XR6 filtern averagen vss sky130_fd_pr__res_high_po W=0.35 L=149.56
+XR6 filtern averagen vss sky130_fd_pr__res_high_po W=0.35 L=299
 XC6 averagen vss sky130_fd_pr__cap_mim_m3_1 W=28.13 L=28.13
 CWaveragep averagep vss 15f $ estimated wire
 CWaveragen averagen vss 15f $ estimated wire
 
 * faster average while acquiring
-* A 70 kohm path beside XR5 and XR6 brings the average to about 100 ns, so it
+* A 57 kohm path beside XR5 and XR6 brings the average to about 100 ns, so it
 * comes back inside the window soon after the loop has centred. Tracking keeps
-* the full 300 ns, which a long run of one tone must not trip.
-XR7 filterp speedp vss sky130_fd_pr__res_high_po W=0.35 L=75
-XR8 filtern speedn vss sky130_fd_pr__res_high_po W=0.35 L=75
+* the full 600 ns, which a long run of one tone must not trip.
+* The switches sit near 1 V with body effect, where a plain pfet is barely on at
+* ss and -40 C, so the pfet is lvt.
+XR7 filterp speedp vss sky130_fd_pr__res_high_po W=0.35 L=57
+XR8 filtern speedn vss sky130_fd_pr__res_high_po W=0.35 L=57
 XM63 speedp acquire averagep vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM64 speedp track averagep vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM64 speedp track averagep vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM65 speedn acquire averagen vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM66 speedn track averagen vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM66 speedn track averagen vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * window comparators
 * Each trips once its plus input exceeds the minus input by the drop of half its tail
@@ -66,7 +68,7 @@ XM204 nearn loadnearn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 a
 XM205 tailnearn nbias vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM301 loadfarp averagen tailfarp vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM302 farp averagep sourcefarp vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR30 sourcefarp tailfarp vss sky130_fd_pr__res_high_po W=0.35 L=11.5 $ 190 mV, above a 120 ns run of one tone
+XR30 sourcefarp tailfarp vss sky130_fd_pr__res_high_po W=0.35 L=11.5 $ 190 mV, well above the tracking average of 31 equal bits
 XM303 loadfarp loadfarp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM304 farp loadfarp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM305 tailfarp nbias vss vss sky130_fd_pr__nfet_01v8 W=4.4 L=0.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 20 uA, wide for a tight threshold
@@ -77,26 +79,53 @@ XM403 loadfarn loadfarn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16
 XM404 farn loadfarn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM405 tailfarn nbias vss vss sky130_fd_pr__nfet_01v8 W=4.4 L=0.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
 
+* full-swing comparator outputs
+* The comparator outputs stop 0.16 to 0.2 V short of vdd, which reads as half on to a
+* pfet at ff and 85 C, so the timer only ever sees these inverted copies.
+XM106 abovenear nearp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM107 abovenear nearp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM206 belownear nearn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM207 belownear nearn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM306 abovefar farp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM307 abovefar farp vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM406 belowfar farn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM407 belowfar farn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* start-up hold
+* A replica of the comparator inputs, denser so that it needs more headroom, has to
+* out-sink a 6 uA pfet before waiting falls. Until then the timer is held at vss.
+XM501 waiting averagep replicatail vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM502 waiting averagen replicatail vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM503 replicatail nbias vss vss sky130_fd_pr__nfet_01v8 W=2.8 L=0.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 12 uA
+XM504 waiting chargebias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6 uA
+XM505 ready waiting vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM506 ready waiting vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM507 starting ready vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM508 starting ready vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * acquisition timer
-* timer high means acquiring. While acquiring, it discharges at 5.9 uA only while both near
-* outputs are high and is reset to vdd as soon as one falls, so tracking starts after 300 ns
-* inside the window. While tracking, it is held low until a far output falls.
-* A quiet DC point settles in tracking, so a start in acquisition needs timer at vdd
-* (an .ic in the testbench, like vctrl).
-XM50 sink nbias vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 5.9 uA
-XM51 timer nearp series vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM52 series nearn sink vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM53 timer track sink vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM54 reset track vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM55 timer nearp reset vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM56 timer nearn reset vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM57 timer farp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM58 timer farn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* timer low means acquiring, which is also where a discharged capacitor starts. While
+* acquiring it charges at 6 uA only inside the near window and is reset to vss outside
+* it, so tracking follows 300 ns inside the window. Tracking holds it at vdd until a far
+* comparator trips.
+XM50 chargebias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6 uA
+XM51 chargebias chargebias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM52 charge chargebias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM53 inside abovenear charge vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM54 timer belownear inside vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM55 timer acquire charge vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM56 timer acquire reset vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.5 against leakage at ff and 85 C
+XM57 reset abovenear vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM58 reset belownear vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM59 timer abovefar vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM60 timer belowfar vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM61 timer starting vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC7 timer vss sky130_fd_pr__cap_mim_m3_1 W=31.2 L=31.2 $ 300 ns to the inverter threshold
+CWtimer timer vss 10f $ estimated wire
 
 * mode outputs
-XM59 track timer vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM60 track timer vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM61 acquire track vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM62 acquire track vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM67 acquire timer vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM68 acquire timer vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM69 track acquire vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM70 track acquire vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends ota

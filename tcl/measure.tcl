@@ -301,3 +301,52 @@ proc measure::phase_margin {points} {
     }
     error "measure: the loop gain never crosses 0 dB between [lindex $points 0 0] and [lindex $points end 0] Hz"
 }
+
+# How many steps past start the window from..start can grow, one step at a
+# time, before its peak to peak exceeds limit. Returns a count from 0 to count,
+# or -1 when from..start alone is over the limit.
+proc measure::steps_within {times values from start step count limit} {
+    check_series $times $values "a growing window"
+    if {$start < $from} {
+        error "measure: a growing window must start ($from) before its first step ($start)"
+    }
+    if {![string is integer -strict $count] || $count < 0 || $step <= 0} {
+        error "measure: a growing window needs a positive step and a count of steps, not $step and $count"
+    }
+    lassign [extremes $times $values $from $start] low high
+    if {$high - $low > $limit} {
+        return -1
+    }
+    for {set k 1} {$k <= $count} {incr k} {
+        set left [expr {$start + ($k - 1) * $step}]
+        lassign [extremes $times $values $left [expr {$left + $step}]] step_low step_high
+        set low [expr {min($low, $step_low)}]
+        set high [expr {max($high, $step_high)}]
+        if {$high - $low > $limit} {
+            return [expr {$k - 1}]
+        }
+    }
+    return $count
+}
+
+# Longest length such that it and every shorter one passed, from {length passed}
+# pairs in any order; 0 when the shortest failed
+proc measure::longest_passing {results} {
+    if {[llength $results] == 0} {
+        error "measure: no run lengths to judge"
+    }
+    foreach result $results {
+        if {[llength $result] != 2 || ![string is integer -strict [lindex $result 0]] || [lindex $result 1] ni {0 1}} {
+            error "measure: '$result' is not a run length and a pass flag"
+        }
+    }
+    set longest 0
+    foreach result [lsort -integer -index 0 $results] {
+        lassign $result length passed
+        if {!$passed} {
+            break
+        }
+        set longest $length
+    }
+    return $longest
+}

@@ -3,6 +3,10 @@
 namespace eval pattern {
     variable bit_ns 5.0
     variable preamble_bits 400
+    # ones after the PRBS7, the longest run of a PRBS31; the Makefile's RUN_BITS must match
+    variable run_bits 31
+    # run lengths of the run-length sweep, the last longer than any run that it tolerates
+    variable ladder {32 56}
 }
 
 # PRBS7, x^7 + x^6 + 1, seed all ones; the first seven bits are the seed
@@ -29,6 +33,41 @@ proc pattern::preamble {{count 400}} {
 proc pattern::packet {{extra {}}} {
     variable preamble_bits
     return [concat [preamble $preamble_bits] [prbs7] $extra]
+}
+
+# Preamble, then for each length and tone two PRBS7s and the run, then a last
+# PRBS7 to show what the last run leaves behind. The first PRBS7 lets the loop
+# recover from the run before, so that the second is a settled reference.
+proc pattern::run_ladder {lengths} {
+    variable preamble_bits
+    set bits [preamble $preamble_bits]
+    foreach length $lengths {
+        if {![string is integer -strict $length] || $length < 1} {
+            error "pattern: run length '$length' is not a positive integer"
+        }
+        foreach tone {1 0} {
+            set bits [concat $bits [prbs7] [prbs7] [lrepeat $length $tone]]
+        }
+    }
+    return [concat $bits [prbs7]]
+}
+
+# Bit indices of each run in the ladder: a dict a run with its tone, its length,
+# the first bit of the reference PRBS7 just before it, its own first bit, and the
+# bit after the PRBS7 that follows it
+proc pattern::ladder_runs {lengths} {
+    variable preamble_bits
+    set runs {}
+    set next $preamble_bits
+    foreach length $lengths {
+        foreach tone {1 0} {
+            set run [expr {$next + 2 * 127}]
+            set next [expr {$run + $length}]
+            lappend runs [dict create tone $tone length $length before [expr {$run - 127}] \
+                start $run end [expr {$next + 127}]]
+        }
+    }
+    return $runs
 }
 
 # Time spent in ones (ns) at each bit edge, as PWL pairs

@@ -210,4 +210,47 @@ test margin-phase-4 {a garbled point fails} -body {
     measure::phase_margin {{1e3 20 -95} {1e6 nan? -120}}
 } -returnCodes error -match glob -result {*non-number*}
 
+# Long runs of one tone
+
+proc run_control {times start slope} {
+    lmap time $times {expr {$time < $start ? 1.0 + 0.01 * sin(2 * 3.141592653589793 * 20e6 * $time) : 1.0 + $slope * ($time - $start)}}
+}
+
+set run_times [signals::times 0 1e-6 0.5e-9]
+
+test within-1 {a 20 mV ripple then 0.29 V/us reaches 100 mV after 62 bits of 5 ns} -body {
+    measure::steps_within $run_times [run_control $run_times 0.5e-6 0.29e6] 0 0.5e-6 5e-9 100 0.1
+} -result 62
+
+test within-2 {the same answer for a run that pulls the control down} -body {
+    measure::steps_within $run_times [run_control $run_times 0.5e-6 -0.29e6] 0 0.5e-6 5e-9 100 0.1
+} -result 62
+
+test within-3 {a run shorter than the limit keeps its full count, a window already over it gives -1} -body {
+    set control [run_control $run_times 0.5e-6 0.3e6]
+    list [measure::steps_within $run_times $control 0 0.5e-6 5e-9 40 0.1] \
+        [measure::steps_within $run_times $control 0 0.5e-6 5e-9 40 0.015]
+} -result {40 -1}
+
+test within-4 {a window that starts after its first step fails} -body {
+    measure::steps_within $run_times [run_control $run_times 0.5e-6 0.3e6] 0.6e-6 0.5e-6 5e-9 10 0.1
+} -returnCodes error -match glob -result {*must start*}
+
+test within-5 {a garbled count fails} -body {
+    measure::steps_within $run_times [run_control $run_times 0.5e-6 0.3e6] 0 0.5e-6 5e-9 ten 0.1
+} -returnCodes error -match glob -result {*count of steps*}
+
+test longest-1 {the first failure ends the ladder, in either order of listing} -body {
+    list [measure::longest_passing {{36 1} {44 1} {52 0}}] [measure::longest_passing {{52 0} {44 1} {36 1}}] \
+        [measure::longest_passing {{44 0} {36 1} {52 1}}]
+} -result {44 44 36}
+
+test longest-2 {a failure at the shortest length gives 0} -body {
+    measure::longest_passing {{36 0} {44 1}}
+} -result 0
+
+test longest-3 {a missing or garbled result fails} -body {
+    list [catch {measure::longest_passing {}}] [catch {measure::longest_passing {{36 yes}}}]
+} -result {1 1}
+
 cleanupTests

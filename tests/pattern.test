@@ -34,4 +34,20 @@ test ones-time-2 {the packet is preamble, PRBS7, then the extra bits} -body {
     list [llength $packet] [lrange $packet end-2 end] [lrange $packet 398 401]
 } -result {530 {1 1 1} {1 0 1 1}}
 
+test ladder-1 {each length gives two PRBS7s and ones, two PRBS7s and zeros, and a PRBS7 closes} -body {
+    set bits [pattern::run_ladder {3 5}]
+    set runs [pattern::ladder_runs {3 5}]
+    set found {}
+    foreach run $runs {
+        dict with run {}
+        lappend found [join [lrange $bits $start [expr {$start + $length - 1}]] ""] \
+            [expr {[lrange $bits $before [expr {$start - 1}]] eq [pattern::prbs7]}]
+    }
+    list [llength $bits] $found [expr {[dict get [lindex $runs end] end] == [llength $bits]}]
+} -result {1559 {111 1 000 1 11111 1 00000 1} 1}
+
+test ladder-2 {a run length that is not a positive integer fails} -body {
+    list [catch {pattern::run_ladder {4 0}}] [catch {pattern::run_ladder {4 x}}]
+} -result {1 1}
+
 cleanupTests
