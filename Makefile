@@ -62,7 +62,7 @@ bias:
 
 blocks: bias limiter varactor ota-range gilbert slicer
 
-# longest run of each tone at the worst corner, recorded in doc/notes/ota-run-length.md
+# longest run of each tone at the worst corner, recorded in doc/notes
 .PHONY: run-length
 run-length: tests/cases/run_ladder.inc
 	for lerr in -0.1 0.1; do $(SIGNOFF) sim $(CONFIG) run_length --corner ff_cold --at lerr=$$lerr || exit 1; done

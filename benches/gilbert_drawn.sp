@@ -44,7 +44,7 @@ let tstop = 100n
 let tfrom = tstop - 40*period
 
 * average over whole periods once the coupling and RF-CF have settled
-tran 5p $&tstop $&tfrom
+tran 10p $&tstop $&tfrom
 linearize outp outn
 let det = 1e3*mean(v(outp) - v(outn))
 echo "det_90_mv = $&det"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading it against the specification, the kit's model cards and a behavioural model of the loop. A second reading of the plan added cases S1 to S3. Findings met while building the first circuits are listed as B rows. Each row names the check that now covers it. Where a check still fails, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading it against the specification, the kit's model cards and a behavioural model of the loop. A second reading of the plan added cases S1 to S3. Findings met while building the first circuits are listed as B rows. The first whole chain was then reviewed by reading its netlists and waveforms and by running its own benches with other starts, stimuli and corners, which gave the P rows. Each row names the check that now covers it. Where a check still fails, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +90,8 @@ The plan was reviewed before any circuit existed, by reading it against the spec
    * - B4
      - A DC operating point leaves the coarse detector tracking, so a run from a rail crept at 0.24 V/us until the average passed the leave threshold.
      - medium
-     - The chain starts the detector's timer at vdd, as the far comparators hold it during a supply ramp. A supply-ramp run has not been made.
-     - chain ``lock_time``
+     - The chain started the detector's timer at vdd with ``.ic``. That stood in for a state the circuit did not reach by itself, and P1 replaces it.
+     - see P1
    * - B5
      - The lock measure resampled the detector on a 1 ns grid, where the 3.5 and 4.5 GHz residue aliased to about -18 mV, so a locked loop read as unlocked.
      - high
@@ -100,5 +100,55 @@ The plan was reviewed before any circuit existed, by reading it against the spec
    * - B6
      - The coarse detector's 300 ns average reached the +-40 mV window only about 0.9 us after the detector crossed zero, and the timer adds 300 ns, so a loop that locks late still acquired when the data began. At ss_cold with L at -10 % (lock at 1.27 us) the ripple over the PRBS7 was 85 mV and over the PRBS7 with 24 ones 97.9 mV.
      - medium
-     - A switched 70 kohm path makes the average about 100 ns while acquiring; tracking keeps 300 ns so that S2 stays fixed. The same case then read 64.8 mV on both rows.
+     - A switched path beside the average resistors makes the average about 100 ns while acquiring, and tracking keeps the full average so that S2 stays fixed. The same case then read 64.8 mV on both rows. P3 later lengthened the tracking average to 600 ns.
      - ``control_ripple`` and ``control_ripple_long_run`` at ss_cold
+   * - P1
+     - The coarse detector's start state came from an ``.ic`` on its timer. From a 200 ns supply ramp with no ``.ic`` at ss_cold the lock came at 1.47 and 1.53 us and the ripple rose to 84 to 86 mV over the PRBS7 and 97 mV with the run of ones after it.
+     - high
+     - The timer is inverted so that a discharged capacitor means acquiring, and a start-up hold keeps it there until a replica of the comparator inputs has headroom. Every chain run starts from a 200 ns supply ramp with no initial condition inside daufsk.
+     - ``startup_acquiring`` at every corner, ramps of 200 ns and 20 us, bias steady or rising; the chain's ripple rows
+   * - P2
+     - The timer's lvt pull-ups were driven by comparator outputs that stop 0.16 to 0.2 V below vdd. At ff, 1.98 V, 85 C they leaked 4.3 uA against a 6.8 uA sink and tracking came after 1029 ns instead of 300 ns.
+     - high
+     - Inverters give the timer full logic levels, the timer devices are plain pfet and nfet, and the pull-down nfets are L=0.5.
+     - ``time_to_tracking_hot`` (ota_range at ff_cold with 85 C, at most 400 ns)
+   * - P3
+     - A long run of one tone looks like detuning to the leave threshold. At ss_cold 100 ones tripped it after 63 bits and gave 13 errors and 160 mV of ripple.
+     - medium
+     - The tracking average is 600 ns, with the fast path kept while acquiring. The own rows take 31 equal bits, the longest run of a PRBS31 payload, and the tolerated run length is measured by ``make run-length`` and stated in the README.
+     - ``control_ripple_long_run`` and ``bit_errors_long_run`` at every corner; ``make run-length``
+   * - P4
+     - The varactor's 1 um channel is slow at 2 GHz on its inversion edge. With NQS switched on as an estimate, the lock points rose by 0.2 to 0.26 V, and at ss with low R and C, L at -10 %, the chain did not lock.
+     - high
+     - L=0.35 with the same gate area. The NQS shift is now 0.03 to 0.08 V. At the hot low-capacitance crossings with L at -10 % the tuning gain is 566 MHz/V against 600 MHz/V, after three other sizes were tried, and that stands in ``signoff/pending``.
+     - ``make varactor-nqs``; ``make crossings``; chain ``lock_time`` and ``control_margin``
+   * - P5
+     - The crossings of the ranges (fast and hot, slow with low R and C, typical with both passive extremes) had not been run.
+     - medium
+     - Every block bench was run at eight crossings and the chain at the two hardest, with both tank errors. Every chain row holds there. The limiter's limiting at hot low-R crossings is short of its own limit and stands in ``signoff/pending``.
+     - ``make crossings``; ``doc/notes/crossed-corners.md``
+   * - P6
+     - CI took 32 minutes and 204 CPU minutes before any layout or new fault.
+     - medium
+     - The offset deck is 140 ns with the centre taken as the mean of the two detuned halves, the loop's detector-gain transients are 120 ns, the lock point is found by bisection, and the chain and these decks use KLU.
+     - the CI time and CPU in the README
+   * - B7
+     - The drawn limiter's LVS netlist keeps every finger as its own device. The chain then held about 400 MOSFETs instead of 116 and a run did not finish in 20 minutes.
+     - high
+     - ``layout/extract.tcl`` extracts capacitance only with parallel fingers merged (M=n) and the junction areas shared out among the devices on each node. Its wiring capacitance equals Magic's own to within 1 fF, and signoff matches it against the schematic.
+     - ``lvs`` and ``pex`` of each drawn block; every chain run
+   * - B8
+     - With merged fingers and the junction areas left on one device of each node, the drawn limiter read 0.66 instead of 0.84 of full output at ss_hot, because the empty areas were filled with the whole node's area on a device that M multiplies.
+     - high
+     - Areas are shared out per device (``ext2spice -d``).
+     - ``limiting_ratio`` of the drawn limiter
+   * - B9
+     - The drawn limiter's stage nodes carry about 17 fF of wiring against the 3 fF the schematic assumed, and the drawn Gilbert cell's inner nodes about 14 fF. The limiter gives 0.84 of full output at 34 mV at ss_hot (0.90 on the schematic), and the Gilbert swing falls by 6 to 10 %.
+     - medium
+     - Shorter contacts on the limiter fingers brought the stage nodes from 21 to 17 fF. The chain meets every row on both extracted blocks, and the limiter's budget stays listed.
+     - ``limiting_ratio`` and ``offset_at_lock`` of the drawn blocks; chain ``eye_height``
+   * - B10
+     - On the extracted chain from a supply ramp, ss_cold with L at +10 % locked at 1.62 us and handed over to tracking only after the data had begun, so the coarse detector acquired through the PRBS7. The ripple with the 31 ones was 209 mV against 100 mV.
+     - high
+     - The timer is 200 ns and the fast path beside the average resistors 40 kohm, which brings the handover at ss_cold from 824 to 608 ns after the detector settles. The same case then read 54.7 mV.
+     - ``control_ripple_long_run`` at every corner; ota_range ``handover_ns``

@@ -39,13 +39,13 @@ CWaveragep averagep vss 15f $ estimated wire
 CWaveragen averagen vss 15f $ estimated wire
 
 * faster average while acquiring
-* A 57 kohm path beside XR5 and XR6 brings the average to about 100 ns, so it
+* A 40 kohm path beside XR5 and XR6 brings the average to about 70 ns, so it
 * comes back inside the window soon after the loop has centred. Tracking keeps
 * the full 600 ns, which a long run of one tone must not trip.
 * The switches sit near 1 V with body effect, where a plain pfet is barely on at
 * ss and -40 C, so the pfet is lvt.
-XR7 filterp speedp vss sky130_fd_pr__res_high_po W=0.35 L=57
-XR8 filtern speedn vss sky130_fd_pr__res_high_po W=0.35 L=57
+XR7 filterp speedp vss sky130_fd_pr__res_high_po W=0.35 L=40
+XR8 filtern speedn vss sky130_fd_pr__res_high_po W=0.35 L=40
 XM63 speedp acquire averagep vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM64 speedp track averagep vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM65 speedn acquire averagen vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,7 +106,7 @@ XM508 starting ready vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.243
 * acquisition timer
 * timer low means acquiring, which is also where a discharged capacitor starts. While
 * acquiring it charges at 6 uA only inside the near window and is reset to vss outside
-* it, so tracking follows 300 ns inside the window. Tracking holds it at vdd until a far
+* it, so tracking follows 200 ns inside the window. Tracking holds it at vdd until a far
 * comparator trips.
 XM50 chargebias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6 uA
 XM51 chargebias chargebias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -120,7 +120,7 @@ XM58 reset belownear vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218
 XM59 timer abovefar vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM60 timer belowfar vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM61 timer starting vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC7 timer vss sky130_fd_pr__cap_mim_m3_1 W=31.2 L=31.2 $ 300 ns to the inverter threshold
+XC7 timer vss sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5 $ 200 ns to the inverter threshold, so a lock late in the preamble still hands over before the data
 CWtimer timer vss 10f $ estimated wire
 
 * mode outputs

@@ -10,4 +10,4 @@ The tracking average is now 600 ns (XR5 and XR6 at 300 kohm). While acquiring, t
 | ff_cold | 105 mV | 173 mV | 53 mV |
 | ff, 1.98 V, 85 C | 100 mV | 191 mV | 55 mV |
 
-The figures are `run31_average_mv`, `leave_pos_mv` and `run31_mv` of `signoff sim signoff/daufsk.toml ota_range --corner CORNER` on the schematic (ff at 85 C with `--at temp=85`). A run still moves vctrl at the tracking slew, 0.24 to 0.37 V/us, so beyond some length the ripple limit is reached before the leave threshold. The longest run that daufsk tolerates is measured in the chain by `make run-length`.
+The figures are `run31_average_mv`, `leave_pos_mv` and `run31_mv` of `signoff sim signoff/daufsk.toml ota_range --corner CORNER` on the schematic (ff at 85 C with `--at temp=85`). A run still moves vctrl at the tracking slew, 0.24 to 0.37 V/us, so beyond some length the ripple limit is reached before the leave threshold. The longest run that daufsk tolerates, 32 bits of either tone, is measured in the chain by `make run-length` and kept in the note on the longest run of one tone.
