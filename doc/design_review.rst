@@ -66,7 +66,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - With a plain window at +-40 mV, a locked loop receiving 24 ones in a row sees its 300 ns average pass 40 mV after about 32 ns, returns to the 24 uA tail and moves vctrl by about 115 mV.
      - high
      - The coarse detector has hysteresis. It starts acquiring, enters tracking once the average has stayed inside +-40 mV for 300 ns, and leaves only above about 190 mV (173 mV at ff_cold).
-     - ``control_ripple_long_run``: the chain appends 24 ones to the PRBS7; ``make ota-range``
+     - ``control_ripple_long_run``: the chain appends 31 ones to the PRBS7; ``make ota-range``
    * - S3
      - The centre error divided an offset taken at the OTA input by the slope taken at the detector output, so every sample read about 25 % low.
      - medium
@@ -130,7 +130,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
    * - P6
      - CI took 32 minutes and 204 CPU minutes before any layout or new fault.
      - medium
-     - The offset deck is 140 ns with the centre taken as the mean of the two detuned halves, the loop's detector-gain transients are 120 ns, the lock point is found by bisection, and the chain and these decks use KLU.
+     - The offset deck is 140 ns with the centre taken as the mean of the two detuned halves, the loop's detector-gain transients are 120 ns, the lock point is found by bisection, the RF-CF fault reruns one loop instead of eight, and the chain and these decks use KLU. The layouts, their faults and the start-up rows were added at the same time, and a clean-clone run still took 46.9 minutes and 244 CPU-minutes, most of it in the 14 chain transients. Still open, and listed.
      - the CI time and CPU in the README
    * - B7
      - The drawn limiter's LVS netlist keeps every finger as its own device. The chain then held about 400 MOSFETs instead of 116 and a run did not finish in 20 minutes.

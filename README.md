@@ -2,7 +2,7 @@
 
 daufsk is a self-centering non-coherent FSK demodulator for SKY130 at 1.8 V. It takes a two-tone IF at 1.75 and 2.25 GHz and delivers 200 Mb/s CMOS data. The input V1 drives a C1-L-C2 network whose output V2 leads or lags V1 by about 50 degrees depending on the tone. Two limiters square V1 and V2 and a Gilbert cell multiplies them, so the detector output is positive for one tone and negative for the other. A continuous-time slicer turns it into data.
 
-The centre of the network, 1/sqrt(L(C1+C2)), drifts with process, temperature and the inductor. We close a loop around it: an RF-CF network averages the detector, a five-transistor OTA pumps the average into a 20 pF filter capacitor, and the capacitor voltage (vctrl) sets the varactor C2. The loop settles where the two tones sit symmetrically about 90 degrees, which with the bench tank is their RMS frequency, 2.016 GHz. The OTA tail has two steps, 24 uA while the detector's 300 ns average is far from zero and 6 uA once it has stayed near zero, so the loop locks fast and then rides through long runs of one tone with little ripple.
+The centre of the network, 1/sqrt(L(C1+C2)), drifts with process, temperature and the inductor. We close a loop around it: an RF-CF network averages the detector, a five-transistor OTA pumps the average into a 20 pF filter capacitor, and the capacitor voltage (vctrl) sets the varactor C2. The loop settles where the two tones sit symmetrically about 90 degrees, which with the bench tank is their RMS frequency, 2.016 GHz. The OTA tail has two steps, 24 uA while the detector's average is far from zero and 6 uA once it has stayed near zero for 200 ns, so the loop locks fast and then rides through long runs of one tone with little ripple. A start-up hold keeps the coarse detector acquiring until its comparators have headroom, so the loop comes up acquiring from any supply ramp.
 
 ```
  inp/inn ──┬──────────────────────► limiter A ──► lo ──┐
@@ -15,19 +15,21 @@ The centre of the network, 1/sqrt(L(C1+C2)), drifts with process, temperature an
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads, no layout yet), in the sign-off run `signoff run signoff/daufsk.toml` that `make check` makes at this revision. Each row is run at tt, ss_cold, ss_hot and ff_cold with L at -10 % and +10 %, and the worst case is shown. These runs start vctrl at 0 V, the discharged filter capacitor.
+The limiters and the Gilbert cell are drawn in Magic, and every chain, offset and loop run simulates their capacitance-only extraction. The bias, discriminator, OTA and slicer are still schematics with estimated wire loads. Every figure below comes from the sign-off run `signoff run signoff/daufsk.toml` that `make check` made at revision dbc0e2e in a clean clone. Each chain run starts from a 200 ns supply ramp with no initial condition inside daufsk. Each row is run at tt, ss_cold, ss_hot and ff_cold with L at -10 % and +10 %, and the worst case is shown.
+
+The headline case of the specification holds: with the tank inductor 10 % off either way, at 1.62 V, on the extracted limiter and Gilbert cell, the chain gives zero bit errors over the PRBS7 at ss_cold and at ss_hot.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Bit errors, typical corner, nominal L | 0 | 0 | tt |
-| Supply current, typical corner | at most 18 mA | 9.25 mA | tt |
-| Lock time from a rail | at most 2 us | 1.258 us | ss_cold, L -10 % |
+| Supply current, typical corner | at most 18 mA | 9.26 mA | tt |
+| Lock time from a rail | at most 2 us | 1.616 us | ss_cold, L +10 % |
 | Bit errors over the PRBS7 after lock | 0 | 0 | every run |
-| Slicer-input eye height | at least 80 mV | 553 mV | ff_cold, L +10 % |
-| Control ripple after lock | at most 100 mV | 64.8 mV | ss_cold, L -10 % |
-| Control margin to either rail | at least 0.2 V | 0.437 V | ss_cold, L -10 % |
-| Loop phase margin | at least 45 degrees | 82.4 degrees | ss_cold, L +10 % |
-| Centre error, 40 mismatch samples | at most 50 MHz | 22.4 MHz | ss_cold, sample 5 |
+| Slicer-input eye height | at least 80 mV | 534 mV | ff_cold, L +10 % |
+| Control ripple after lock | at most 100 mV | 27.7 mV | ff_cold, L +10 % |
+| Control margin to either rail | at least 0.2 V | 0.530 V | ss_cold, L -10 % |
+| Loop phase margin | at least 45 degrees | 78.3 degrees | ss_cold, L +10 % |
+| Centre error, 40 mismatch samples | at most 50 MHz | 22.9 MHz | ss_cold, sample 10 |
 | Model eye height against the transistors | at most 15 % | not measured, the model is not built | |
 | Model bit errors at 30 mV, L off by 15 % (stretch) | 0 | not measured, the model is not built | |
 
@@ -35,38 +37,64 @@ Our own rows, in the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Lock time from VDD, L +10 % | at most 2 us | 1.211 us | ss_hot |
+| Lock time from VDD, L +10 % | at most 2 us | 1.457 us | ss_hot |
 | Bit errors after a start from VDD, L +10 % | 0 | 0 | every corner |
-| Control peak to peak over the PRBS7 and 24 ones after it | at most 100 mV | 64.8 mV | ss_cold, L -10 % |
+| Control peak to peak over the PRBS7 and 31 ones after it | at most 100 mV | 71.7 mV | ff_cold, L +10 % |
+| Bit errors over the PRBS7 and 31 ones after it | 0 | 0 | every run |
+| Coarse detector acquiring after a 200 ns or 20 us supply ramp, share of vdd | at least 0.9 | 0.999 | every corner, bias steady or rising |
+| Time to tracking with a quiet input, ff at 85 C | at most 400 ns | 181 ns | ff_cold at 85 C |
+| Lock time from 0 V, typical corner, nominal L | at most 2 us | 1.043 us | tt |
+| Loop phase margin, typical corner, nominal L | at least 45 degrees | 81.5 degrees | tt |
 
-The worst ripple, at ss_cold with L at -10 %, comes from a late lock: the coarse detector is still acquiring for the first 160 ns of data there, because the loop locks at 1.26 us and tracking only follows once the detector's average has stayed inside its window for 300 ns. What is still open is listed in `signoff/pending`: the real-number model and its two rows, the layouts, three of the planted faults and the later sweeps.
+The start-up, time-to-tracking and phase-margin rows simulate the OTA as a schematic (the loop bench takes the front end from the extraction). The two typical rows carry the planted faults: an open OTA mirror reads a lock time of 2.82 us, the whole run, and RF-CF capacitors drawn ten times too large read 39.3 degrees.
 
-The control voltage of each corner run, from 0 V through lock (the dashed line is the end of the preamble), and the slicer-input eye at tt with the nominal tank over the PRBS7. Both are schematic results of the sign-off run above, drawn by `make plots`.
+The drawn blocks are signed off on their own by `signoff run signoff/limiter.toml` and `signoff run signoff/gilbert.toml`, which `make check` runs first, on the same extraction at the four corners. Both are clean in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS. A swapped pair of fingers in the Gilbert cell's common-centroid row, planted as a fault, fails LVS.
+
+| Block | Area | Own row | Limit | Worst |
+|---|---|---|---|---|
+| limiter | 3216 um2 | output at 34 mV over output at 62 mV, 2.25 GHz | at least 0.82 | 0.841 at ss_hot |
+| limiter | | lag of the output at 34 mV behind the output at 62 mV | at most 4.5 degrees | 4.16 degrees at ff_cold |
+| gilbert | 2537 um2 | averaged output with lo and rf 90 degrees apart, 2.016 GHz | within 4 mV | 0.64 mV at ss_cold |
+
+What is still open is listed in `signoff/pending`: the real-number model and its two rows, the model fault, the bit-error sweep, the second data rate and the datasheet, three budgets of our own (the limiter's limiting, and at the hot low-R crossings the limiter again and the varactor's tuning gain), and the CI time. The crossed corners are in `doc/notes/crossed-corners.md`. Every row holds in the chain at the two hardest crossings.
+
+The control voltage of each corner run from 0 V through lock (the dashed line is the end of the preamble), and the slicer-input eye at tt with the nominal tank over the PRBS7, both from the sign-off run above and drawn by `make plots`:
 
 ![vctrl from 0 V at every corner](doc/plots/vctrl_lock.png)
 
 ![slicer-input eye at tt](doc/plots/eye_tt.png)
 
+The drawn limiter (three stages left to right, input MIMs and bias resistors on the left) and Gilbert cell (coupling and load MIMs around the two cells' common-centroid rows), drawn from `build/layout` by `layout/picture.py`:
+
+![limiter layout](doc/plots/layout_limiter.png)
+
+![Gilbert cell layout](doc/plots/layout_gilbert.png)
+
+## Condition of use: runs of one tone
+
+daufsk tolerates runs of up to 32 equal bits of either tone (160 ns at 200 Mb/s), which covers a PRBS31 payload. Longer runs of one tone need a line code. `make run-length` measured this at ff_cold, the corner with the fastest tracking slew and the lowest leave threshold, with L at -10 % and +10 % on the schematic of every block: a PRBS7, a 32-bit run and the PRBS7 after it kept vctrl within 82 to 89 mV with no bit errors, and runs of 56 bits still gave no errors but 124 to 131 mV. That run was made before the acquisition timer was shortened to 200 ns, which leaves tracking unchanged. The note on the longest run of one tone has the table.
+
 ## Running it
 
-The simulator, the SKY130 kit under `PDK_ROOT` and the `signoff` command must be installed; `tclsh` with tcltest runs the measurements' tests. Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The simulator, Magic, Netgen, KLayout, the SKY130 kit under `PDK_ROOT` and the `signoff` command must be installed; `tclsh` with tcltest runs the measurements' tests. Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
     make chain    # the whole chain at typical with the nominal tank
-    make check    # the Tcl tests, then the whole sign-off run
+    make check    # the Tcl tests, the layouts, then the sign-off of the limiter, the Gilbert cell and the chain
 
-`make chain` runs one transient of 2.785 us. On this revision it took 7 min 20 s of CPU in all (ngspice on one thread plus the Tcl post script), measured with `/usr/bin/time make chain` with nothing else running on the 8-core machine. The limit we hold it to is 8 minutes.
+A clean-clone `.ci/run` at revision dbc0e2e, with nothing else running on the 8-core machine, took 46.9 minutes and 244 CPU-minutes (user plus system, from `/usr/bin/time`). That is over our aim of 30 minutes and 150 CPU-minutes, and it stands in `signoff/pending`. Most of it is the 14 chain transients of 2.82 us at a 10 ps step. The first eight, run at once, each finished about 17 minutes after they started. With only a few other runs going, a 100 ns piece of the tt chain took 17 s of CPU, which scales to about 8 minutes for a whole run.
 
-`make plots` needs gnuplot (Debian's gnuplot-nox) and redraws the two pictures above from the last sign-off run. Block benches run with `make limiter`, `make varactor`, `make ota-range`, `make gilbert`, `make slicer` and `make bias`. What they showed is kept in `doc/notes/`.
+`make layout` draws both blocks into `build/layout` and extracts them for simulation. `make plots` needs gnuplot (Debian's gnuplot-nox) and redraws the pictures above from the last sign-off run. Block benches run with `make limiter`, `make varactor`, `make ota-range`, `make gilbert`, `make slicer` and `make bias`; `make crossings` runs them at the crossed corners, `make varactor-nqs` gives the varactor's lock points with the channel's non-quasi-static delay switched on as an estimate, and `make run-length` sweeps long runs of one tone. What they showed is kept in `doc/notes/`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: bias, discriminator, limiter, gilbert, ota, slicer, and the top level daufsk |
-| `benches/` | ngspice decks, the chain's Tcl post script and the loop's Tcl command bench |
+| `layout/` | the Magic scripts that draw the limiter and the Gilbert cell from the kit's generators, the extraction script and the layout picture script |
+| `benches/` | ngspice decks, the chain's and the run-length sweep's Tcl post scripts, the loop's Tcl command bench, the NQS estimate and the crossed corners |
 | `tcl/` | the stimulus writer, the waveform reader, the measurements and the plot script |
 | `tests/` | tcltest files; `tests/cases/` holds their inputs and the generated FSK source |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the chain, and the limiter and Gilbert cell as drawn), the locked limits and the pending list |
 | `doc/` | the design review and the notes on each design failure |
 
 ## Top-level ports
