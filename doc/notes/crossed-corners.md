@@ -32,7 +32,7 @@ Two blocks fall short where the load resistors are low and the devices hot. The 
 
 ## Chain at the two hardest crossings
 
-We ran the chain from 0 V at ff_hot_low_vdd (weakest limiter and least tuning gain) and ss_hot_low_rc (the slow counterpart, with the slicer's largest duty error), each with L at -10 % and +10 %. These runs use `signoff sim benches/crossings.toml chain --corner C --at lerr=E --at start_high=0`.
+We ran the chain from 0 V at ff_hot_low_vdd (weakest limiter and least tuning gain) and ss_hot_low_rc (the slow counterpart, with the slicer's largest duty error), each with L at -10 % and +10 %. These runs use `signoff sim benches/crossings.toml chain --corner C --at lerr=E --at start_high=0`, and were made before the acquisition timer was shortened from 300 to 200 ns (see the note on the late handover), which only brings tracking earlier after lock.
 
 | Crossing, L error | Lock | Errors | Eye | Ripple | Ripple with 31 ones | Margin | Detector average |
 |---|---|---|---|---|---|---|---|
