@@ -56,7 +56,7 @@ The drawn blocks are signed off on their own by `signoff run signoff/limiter.tom
 | limiter | | lag of the output at 34 mV behind the output at 62 mV | at most 4.5 degrees | 4.16 degrees at ff_cold |
 | gilbert | 2537 um2 | averaged output with lo and rf 90 degrees apart, 2.016 GHz | within 4 mV | 0.64 mV at ss_cold |
 
-What is still open is listed in `signoff/pending`: the real-number model and its two rows, the model fault, the bit-error sweep, the second data rate and the datasheet, three budgets of our own (the limiter's limiting, and at the hot low-R crossings the limiter again and the varactor's tuning gain), and the CI time. The crossed corners are in `doc/notes/crossed-corners.md`. Every row holds in the chain at the two hardest crossings.
+What is still open is listed in `signoff/pending`: the real-number model and its two rows, the model fault, the bit-error sweep, the second data rate and the datasheet, three budgets of our own (the limiter's limiting, and at the hot low-R crossings the limiter again and the varactor's tuning gain), and the CI time. The crossed corners are in `doc/notes/crossed-corners.md`. Every row held in the chain at the two hardest crossings, in runs made before the acquisition timer was shortened to 200 ns.
 
 The control voltage of each corner run from 0 V through lock (the dashed line is the end of the preamble), and the slicer-input eye at tt with the nominal tank over the PRBS7, both from the sign-off run above and drawn by `make plots`:
 
