@@ -79,10 +79,12 @@ varactor-nqs:
 	  tclsh benches/varactor_nqs.tcl build/varactor-nqs/$$corner$$lerr/spec/varactor/*/ || exit 1; done
 
 # block benches at the crossings of the ranges, recorded in doc/notes
-CROSSINGS := ss_cold_high_vdd ff_hot_low_vdd ff_hot ff_cold_high_rc ss_cold_low_rc ss_hot_low_rc tt_high_rc tt_low_rc
+# ota_range gets each crossing's own temperature, since its row sets 85 C
+CROSSINGS := ss_cold_high_vdd:-40 ff_hot_low_vdd:85 ff_hot:85 ff_cold_high_rc:-40 ss_cold_low_rc:-40 ss_hot_low_rc:85 tt_high_rc:27 tt_low_rc:27
 crossings:
-	for corner in $(CROSSINGS); do \
-	  $(SIGNOFF) sim benches/crossings.toml bias limiter ota_range gilbert slicer --corner $$corner --out build/crossings/$$corner || exit 1; \
+	for crossing in $(CROSSINGS); do corner=$${crossing%%:*}; temp=$${crossing#*:}; \
+	  $(SIGNOFF) sim benches/crossings.toml bias limiter gilbert slicer startup --corner $$corner --out build/crossings/$$corner || exit 1; \
+	  $(SIGNOFF) sim benches/crossings.toml ota_range --corner $$corner --at temp=$$temp --out build/crossings/$$corner-ota || exit 1; \
 	  $(SIGNOFF) sim benches/crossings.toml varactor --corner $$corner --at lerr=-0.1,0.1 --out build/crossings/$$corner-varactor || exit 1; done
 
 clean:
