@@ -16,6 +16,8 @@ xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 vcontrol vctrl 0 {vhold}
 .save v(detp) v(detn)
 * 40 ns covers the couplings' settling from the operating point; the average spans eight 1010 periods
-.tran 10p 120n
+.tran 20p 120n
 .options klu
+* trapezoidal at 20 ps, as the chain (doc/notes/chain-step.md)
+.options method=trap
 .measure tran detector avg par('v(detp)-v(detn)') from=40n to=120n

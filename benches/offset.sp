@@ -52,9 +52,11 @@ xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 * control held near its lock level; the OTA current flows into vhold
 vcontrol vctrl 0 {vhold}
 
-.tran 10p 140n
+.tran 20p 140n
 .save v(xota.filterp) v(xota.filtern) i(vcontrol) v(xota.acquire)
 .options klu
+* trapezoidal at 20 ps, as the chain (doc/notes/chain-step.md)
+.options method=trap
 
 .control
 run
