@@ -125,13 +125,13 @@ The plan was reviewed before any circuit existed, by reading it against the spec
    * - P5
      - The crossings of the ranges (fast and hot, slow with low R and C, typical with both passive extremes) had not been run.
      - medium
-     - Every block bench was run at eight crossings and the chain at the two hardest, with both tank errors. Every chain row holds there. The limiter's limiting at hot low-R crossings is short of its own limit and stands in ``signoff/pending``.
+     - Every block bench was run at eight crossings and the chain at the two hardest, with both tank errors. Every chain row holds there; rerun at 74d9d49, the least margin is the lock at ff, 1.62 V, 85 C with low R and C and L at -10 %, 1.934 us against 2 us, where the lock time is ill-conditioned and a 5 ps gear run reads 1.764 us. The limiter's limiting at hot low-R crossings is short of its own limit and stands in ``signoff/pending``.
      - ``make crossings``; ``doc/notes/crossed-corners.md``
    * - P6
      - CI took 32 minutes and 204 CPU minutes before any layout or new fault.
      - medium
-     - The offset deck is 140 ns with the centre taken as the mean of the two detuned halves, the loop's detector-gain transients are 120 ns, the lock point is found by bisection, the RF-CF fault reruns one loop instead of eight, and the chain and these decks use KLU. The layouts, their faults and the start-up rows were added at the same time, and a clean-clone run still took 46.9 minutes and 244 CPU-minutes, most of it in the 14 chain transients. Still open, and listed.
-     - the CI time and CPU in the README
+     - The offset deck is 140 ns with the centre taken as the mean of the two detuned halves, the loop's detector-gain transients are 120 ns, the lock point is found by bisection, the RF-CF fault reruns one loop instead of eight, and the chain and these decks use KLU. The layouts, their faults and the start-up rows were added at the same time, and a clean-clone run still took 46.9 minutes and 244 CPU-minutes, most of it in the 14 chain transients. The chain, offset and loop transients then moved from gear at 10 ps to the trapezoidal rule at 20 ps, which a comparison with gear at 5 ps showed to be as accurate as before (``doc/notes/chain-step.md``); a clean-clone run at 74d9d49 took 24.5 minutes and 124.9 CPU-minutes.
+     - the CI time and CPU in the README, from a clean-clone ``.ci/run`` timed with ``/usr/bin/time``
    * - B7
      - The drawn limiter's LVS netlist keeps every finger as its own device. The chain then held about 400 MOSFETs instead of 116 and a run did not finish in 20 minutes.
      - high

@@ -15,21 +15,21 @@ The centre of the network, 1/sqrt(L(C1+C2)), drifts with process, temperature an
 
 ## Results
 
-The limiters and the Gilbert cell are drawn in Magic, and every chain, offset and loop run simulates their capacitance-only extraction. The bias, discriminator, OTA and slicer are still schematics with estimated wire loads. Every figure below comes from the sign-off run `signoff run signoff/daufsk.toml` that `make check` made at revision dbc0e2e in a clean clone. Each chain run starts from a 200 ns supply ramp with no initial condition inside daufsk. Each row is run at tt, ss_cold, ss_hot and ff_cold with L at -10 % and +10 %, and the worst case is shown.
+The limiters and the Gilbert cell are drawn in Magic, and every chain, offset and loop run simulates their capacitance-only extraction. The bias, discriminator, OTA and slicer are still schematics with estimated wire loads. Every figure below comes from the sign-off run `signoff run signoff/daufsk.toml` that `make check` made at revision 74d9d49 in a clean clone. The chain, offset and loop transients run the trapezoidal rule at a 20 ps step (the note on the chain's step compares it with gear at 5 and 10 ps). Each chain run starts from a 200 ns supply ramp with no initial condition inside daufsk. Each row is run at tt, ss_cold, ss_hot and ff_cold with L at -10 % and +10 %, and the worst case is shown.
 
 The headline case of the specification holds: with the tank inductor 10 % off either way, at 1.62 V, on the extracted limiter and Gilbert cell, the chain gives zero bit errors over the PRBS7 at ss_cold and at ss_hot.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Bit errors, typical corner, nominal L | 0 | 0 | tt |
-| Supply current, typical corner | at most 18 mA | 9.26 mA | tt |
+| Supply current, typical corner | at most 18 mA | 9.37 mA | tt |
 | Lock time from a rail | at most 2 us | 1.616 us | ss_cold, L +10 % |
 | Bit errors over the PRBS7 after lock | 0 | 0 | every run |
-| Slicer-input eye height | at least 80 mV | 534 mV | ff_cold, L +10 % |
-| Control ripple after lock | at most 100 mV | 27.7 mV | ff_cold, L +10 % |
-| Control margin to either rail | at least 0.2 V | 0.530 V | ss_cold, L -10 % |
-| Loop phase margin | at least 45 degrees | 78.3 degrees | ss_cold, L +10 % |
-| Centre error, 40 mismatch samples | at most 50 MHz | 22.9 MHz | ss_cold, sample 10 |
+| Slicer-input eye height | at least 80 mV | 535 mV | ff_cold, L +10 % |
+| Control ripple after lock | at most 100 mV | 27.6 mV | ff_cold, L +10 % |
+| Control margin to either rail | at least 0.2 V | 0.531 V | ss_cold, L -10 % |
+| Loop phase margin | at least 45 degrees | 78.4 degrees | ss_cold, L +10 % |
+| Centre error, 40 mismatch samples | at most 50 MHz | 22.6 MHz | ss_cold, sample 10 |
 | Model eye height against the transistors | at most 15 % | not measured, the model is not built | |
 | Model bit errors at 30 mV, L off by 15 % (stretch) | 0 | not measured, the model is not built | |
 
@@ -37,16 +37,16 @@ Our own rows, in the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Lock time from VDD, L +10 % | at most 2 us | 1.457 us | ss_hot |
+| Lock time from VDD, L +10 % | at most 2 us | 1.434 us | ss_hot |
 | Bit errors after a start from VDD, L +10 % | 0 | 0 | every corner |
 | Control peak to peak over the PRBS7 and 31 ones after it | at most 100 mV | 71.7 mV | ff_cold, L +10 % |
 | Bit errors over the PRBS7 and 31 ones after it | 0 | 0 | every run |
 | Coarse detector acquiring after a 200 ns or 20 us supply ramp, share of vdd | at least 0.9 | 0.999 | every corner, bias steady or rising |
 | Time to tracking with a quiet input, ff at 85 C | at most 400 ns | 181 ns | ff_cold at 85 C |
-| Lock time from 0 V, typical corner, nominal L | at most 2 us | 1.043 us | tt |
+| Lock time from 0 V, typical corner, nominal L | at most 2 us | 1.035 us | tt |
 | Loop phase margin, typical corner, nominal L | at least 45 degrees | 81.5 degrees | tt |
 
-The start-up, time-to-tracking and phase-margin rows simulate the OTA as a schematic (the loop bench takes the front end from the extraction). The two typical rows carry the planted faults: an open OTA mirror reads a lock time of 2.82 us, the whole run, and RF-CF capacitors drawn ten times too large read 39.3 degrees.
+The start-up, time-to-tracking and phase-margin rows simulate the OTA as a schematic (the loop bench takes the front end from the extraction). The two typical rows carry the planted faults: an open OTA mirror reads a lock time of 2.82 us, the whole run, and RF-CF capacitors drawn ten times too large read 39.2 degrees.
 
 The drawn blocks are signed off on their own by `signoff run signoff/limiter.toml` and `signoff run signoff/gilbert.toml`, which `make check` runs first, on the same extraction at the four corners. Both are clean in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS. A swapped pair of fingers in the Gilbert cell's common-centroid row, planted as a fault, fails LVS.
 
@@ -56,7 +56,7 @@ The drawn blocks are signed off on their own by `signoff run signoff/limiter.tom
 | limiter | | lag of the output at 34 mV behind the output at 62 mV | at most 4.5 degrees | 4.16 degrees at ff_cold |
 | gilbert | 2537 um2 | averaged output with lo and rf 90 degrees apart, 2.016 GHz | within 4 mV | 0.64 mV at ss_cold |
 
-What is still open is listed in `signoff/pending`: the real-number model and its two rows, the model fault, the bit-error sweep, the second data rate and the datasheet, three budgets of our own (the limiter's limiting, and at the hot low-R crossings the limiter again and the varactor's tuning gain), and the CI time. The crossed corners are in `doc/notes/crossed-corners.md`. Every row held in the chain at the two hardest crossings, in runs made before the acquisition timer was shortened to 200 ns.
+What is still open is listed in `signoff/pending`: the real-number model and its two rows, the model fault, the bit-error sweep, the second data rate and the datasheet, three budgets of our own (the limiter's limiting, and at the hot low-R crossings the limiter again and the varactor's tuning gain). The crossed corners are in `doc/notes/crossed-corners.md`. Every row held in the chain at the two hardest crossings, run again on revision 74d9d49; the least margin is the lock at ff, 1.62 V, 85 C with low R and C and L at -10 %, 1.934 us against 2 us.
 
 The control voltage of each corner run from 0 V through lock (the dashed line is the end of the preamble), and the slicer-input eye at tt with the nominal tank over the PRBS7, both from the sign-off run above and drawn by `make plots`:
 
@@ -72,7 +72,7 @@ The drawn limiter (three stages left to right, input MIMs and bias resistors on 
 
 ## Condition of use: runs of one tone
 
-daufsk tolerates runs of up to 32 equal bits of either tone (160 ns at 200 Mb/s), which covers a PRBS31 payload. Longer runs of one tone need a line code. `make run-length` measured this at ff_cold, the corner with the fastest tracking slew and the lowest leave threshold, with L at -10 % and +10 % on the schematic of every block: a PRBS7, a 32-bit run and the PRBS7 after it kept vctrl within 82 to 89 mV with no bit errors, and runs of 56 bits still gave no errors but 124 to 131 mV. That run was made before the acquisition timer was shortened to 200 ns, which leaves tracking unchanged. The note on the longest run of one tone has the table.
+daufsk tolerates runs of up to 32 equal bits of either tone (160 ns at 200 Mb/s), which covers a PRBS31 payload. Longer runs of one tone need a line code. `make run-length` measured this at ff_cold, the corner with the fastest tracking slew and the lowest leave threshold, with L at -10 % and +10 %, on revision 74d9d49 with the limiter and the Gilbert cell extracted: a PRBS7, a 32-bit run and the PRBS7 after it kept vctrl within 82 to 89 mV with no bit errors, and runs of 56 bits still gave no errors but 124 to 131 mV. The note on the longest run of one tone has the table.
 
 ## Running it
 
@@ -81,7 +81,7 @@ The simulator, Magic, Netgen, KLayout, the SKY130 kit under `PDK_ROOT` and the `
     make chain    # the whole chain at typical with the nominal tank
     make check    # the Tcl tests, the layouts, then the sign-off of the limiter, the Gilbert cell and the chain
 
-A clean-clone `.ci/run` at revision dbc0e2e, with nothing else running on the 8-core machine, took 46.9 minutes and 244 CPU-minutes (user plus system, from `/usr/bin/time`). That is over our aim of 30 minutes and 150 CPU-minutes, and it stands in `signoff/pending`. Most of it is the 14 chain transients of 2.82 us at a 10 ps step. The first eight, run at once, each finished about 17 minutes after they started. With only a few other runs going, a 100 ns piece of the tt chain took 17 s of CPU, which scales to about 8 minutes for a whole run.
+A clean-clone `.ci/run` at revision 74d9d49, with an empty HOME and nothing else running on the 8-core machine, took 24.5 minutes and 124.9 CPU-minutes (user plus system, from `/usr/bin/time`), within our aim of 30 minutes and 150 CPU-minutes. At dbc0e2e it had taken 46.9 minutes and 244 CPU-minutes. The difference is the integration: the 14 chain transients of 2.82 us, the 40 offset samples and the loop's detector-gain transients now run the trapezoidal rule at a 20 ps step instead of gear at 10 ps, half the time points, and a chain run alone at tt takes about 5.6 minutes of CPU instead of 11.
 
 `make layout` draws both blocks into `build/layout` and extracts them for simulation. `make plots` needs gnuplot (Debian's gnuplot-nox) and redraws the pictures above from the last sign-off run. Block benches run with `make limiter`, `make varactor`, `make ota-range`, `make gilbert`, `make slicer` and `make bias`; `make crossings` runs them at the crossed corners, `make varactor-nqs` gives the varactor's lock points with the channel's non-quasi-static delay switched on as an estimate, and `make run-length` sweeps long runs of one tone. What they showed is kept in `doc/notes/`.
 

@@ -32,7 +32,7 @@ Two blocks fall short where the load resistors are low and the devices hot. The 
 
 ## Chain at the two hardest crossings
 
-We ran the chain from 0 V at ff_hot_low_vdd (weakest limiter and least tuning gain) and ss_hot_low_rc (the slow counterpart, with the slicer's largest duty error), each with L at -10 % and +10 %. These runs use `signoff sim benches/crossings.toml chain --corner C --at lerr=E --at start_high=0`, and were made before the acquisition timer was shortened from 300 to 200 ns (see the note on the late handover), which only brings tracking earlier after lock.
+We ran the chain from 0 V at ff_hot_low_vdd (weakest limiter and least tuning gain) and ss_hot_low_rc (the slow counterpart, with the slicer's largest duty error), each with L at -10 % and +10 %, with `signoff sim benches/crossings.toml chain --corner ff_hot_low_vdd,ss_hot_low_rc --at lerr=-0.1,0.1 --at start_high=0`. The first runs were made before the acquisition timer was shortened from 300 to 200 ns (see the note on the late handover), with gear at 10 ps:
 
 | Crossing, L error | Lock | Errors | Eye | Ripple | Ripple with 31 ones | Margin | Detector average |
 |---|---|---|---|---|---|---|---|
@@ -41,4 +41,15 @@ We ran the chain from 0 V at ff_hot_low_vdd (weakest limiter and least tuning ga
 | ss_hot_low_rc, -10 % | 1.614 us | 0 | 402 mV | 22.2 mV | 47.2 mV | 0.604 V | 8.7 mV |
 | ss_hot_low_rc, +10 % | 1.287 us | 0 | 407 mV | 20.5 mV | 51.2 mV | 0.787 V | -0.1 mV |
 
-Every row of the specification holds there, so no crossing got a row of its own. The lock at ff_hot_low_vdd with L at -10 % (1.72 us) has the least margin we have seen, which is the slow tracking step on a tuning gain under 600 MHz/V.
+The same command on revision 74d9d49 (200 ns timer, 40 kohm fast path, trapezoidal rule at 20 ps), limiter and Gilbert cell extracted:
+
+| Crossing, L error | Lock | Errors | Eye | Ripple | Ripple with 31 ones | Margin | Detector average |
+|---|---|---|---|---|---|---|---|
+| ff_hot_low_vdd, -10 % | 1.934 us | 0 | 230 mV | 22.7 mV | 31.6 mV | 0.701 V | 14.4 mV |
+| ff_hot_low_vdd, +10 % | 1.415 us | 0 | 253 mV | 21.2 mV | 37.7 mV | 0.720 V | 6.8 mV |
+| ss_hot_low_rc, -10 % | 1.619 us | 0 | 404 mV | 22.7 mV | 47.3 mV | 0.609 V | 10.1 mV |
+| ss_hot_low_rc, +10 % | 1.282 us | 0 | 413 mV | 20.9 mV | 51.6 mV | 0.785 V | 1.1 mV |
+
+Every row of the specification holds there, so no crossing got a row of its own. The lock at ff_hot_low_vdd with L at -10 % has the least margin we have seen, 66 ns under the 2 us limit. There the loop hands over to tracking early, at the 40 mV leave threshold, and then closes the rest on the 6 uA step with a time constant of about 1.2 us (20 pF over a tracking transconductance of about 50 uS and a detector gain from vctrl of only about 0.3 V/V, from the 566 MHz/V tuning gain and the weak limiter). The detector average falls by only about 1 mV every 100 ns as it crosses the 15 mV of the lock condition, so the lock time there is ill-conditioned: the same run on the same revision with gear at 10 ps read 1.84 us (detector average 13.3 mV, vctrl at lock 0.903 V against 0.897 V), and with gear at 5 ps 1.764 us (12.3 mV, 0.918 V, eye 250 mV). The integration error there is larger than at the locked corners and makes the lock later and the eye smaller than the 5 ps run does (the note on the chain's step has the comparison).
+
+The only circuit change between the two revisions is the OTA's shorter timer and faster acquiring average (200 ns and 40 kohm, for the late handover at ss_cold), which moved it from 1.72 to 1.84 us at the same integration. It is a crossing and not a locked corner, the row holds, and it is not mended here; its cause is the same tuning gain that stands in `signoff/pending` as varactor_tuning_gain and the limiter's gain there (crossing_limiter_hot_low_r).

@@ -15,7 +15,22 @@ While tracking, a run of one tone drives the OTA at its tracking slew for as lon
 | +10 % | 56 ones | 125.9 mV | 0 | 114.4 mV | 46 |
 | +10 % | 56 zeros | 124.4 mV | 0 | 118.6 mV | 44 |
 
-These are schematic figures of `signoff sim signoff/daufsk.toml run_length --corner ff_cold --at lerr=-0.1` and `--at lerr=0.1` with `--schematic`, on the revision with the short-channel varactor. Each run took about 36 CPU minutes.
+These are schematic figures of `signoff sim signoff/daufsk.toml run_length --corner ff_cold --at lerr=-0.1` and `--at lerr=0.1` with `--schematic`, on the revision with the short-channel varactor, gear at 10 ps. Each run took about 36 CPU minutes.
+
+`make run-length` on revision 74d9d49 (the 200 ns timer and 40 kohm fast path, limiter and Gilbert cell extracted, other blocks schematic, trapezoidal rule at 20 ps):
+
+| L | Run | Peak to peak with the PRBS7 after | Errors | Without the PRBS7 after | Bits inside 100 mV |
+|---|---|---|---|---|---|
+| -10 % | 32 ones | 82.2 mV | 0 | 69.3 mV | all 32 |
+| -10 % | 32 zeros | 89.0 mV | 0 | 72.0 mV | all 32 |
+| -10 % | 56 ones | 124.8 mV | 0 | 112.1 mV | 48 |
+| -10 % | 56 zeros | 131.3 mV | 0 | 116.5 mV | 45 |
+| +10 % | 32 ones | 83.5 mV | 0 | 70.3 mV | all 32 |
+| +10 % | 32 zeros | 87.3 mV | 0 | 73.6 mV | all 32 |
+| +10 % | 56 ones | 126.5 mV | 0 | 114.9 mV | 46 |
+| +10 % | 56 zeros | 126.3 mV | 0 | 119.3 mV | 44 |
+
+The tolerated run is unchanged at 32 bits of either tone.
 
 daufsk tolerates runs of up to 32 equal bits of either tone (160 ns at 200 Mb/s), which covers a PRBS31 payload. Even 56 bits gave no bit errors and kept the coarse detector tracking. The limit is the ripple, and the PRBS7 after the run adds 10 to 17 mV to it, because the loop recovers from the run while the data already moves vctrl again. The zeros tone (1.75 GHz) is the tighter one by a few bits.
 
