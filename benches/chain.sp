@@ -24,12 +24,7 @@ xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 vhold hold 0 pwl(0 {start_high > 0.5 ? 1 : 0} {ramp} {start_high > 0.5 ? 1 : 0} {ramp+1n} 0)
 shold vdd vctrl hold 0 startswitch
 .model startswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
-.options klu
-* Trapezoidal at a 20 ps step: against gear at 5 ps at tt it reads the eye 1 %
-* low, vctrl at lock 7 mV low and the same lock time, as close as gear at
-* 10 ps came, for half the time points (doc/notes/chain-step.md). Gear's
-* damping at 22 points a carrier period is what cost it the eye.
-.options method=trap
+.include integration.inc
 .tran 20p 2.82u
 .save v(xdut.detp) v(xdut.detn) v(vctrl) v(dout) v(vdd) i(vdd)
 

@@ -17,7 +17,5 @@ vcontrol vctrl 0 {vhold}
 .save v(detp) v(detn)
 * 40 ns covers the couplings' settling from the operating point; the average spans eight 1010 periods
 .tran 20p 120n
-.options klu
-* trapezoidal at 20 ps, as the chain (doc/notes/chain-step.md)
-.options method=trap
+.include integration.inc
 .measure tran detector avg par('v(detp)-v(detn)') from=40n to=120n

@@ -54,9 +54,7 @@ vcontrol vctrl 0 {vhold}
 
 .tran 20p 140n
 .save v(xota.filterp) v(xota.filtern) i(vcontrol) v(xota.acquire)
-.options klu
-* trapezoidal at 20 ps, as the chain (doc/notes/chain-step.md)
-.options method=trap
+.include integration.inc
 
 .control
 run

@@ -25,9 +25,7 @@ rbias ibias_src ibias 50
 xdut vdd 0 inp inn lp ln ibias vctrl dout daufsk
 xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 
-.options klu
-* trapezoidal at 20 ps, as the chain (doc/notes/chain-step.md)
-.options method=trap
+.include integration.inc
 .tran 20p 8.625u
 .save v(xdut.detp) v(xdut.detn) v(vctrl) v(dout) v(vdd)
 

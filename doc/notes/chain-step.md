@@ -22,7 +22,7 @@ At the two corners that set the worst figures, L at +10 %, from 0 V (the same ki
 | ff_cold | gear, 10 ps | 643 s | 0.860 us | 533.8 mV | 27.69 mV | 71.70 mV | 0.9665 V |
 | ff_cold | trap, 20 ps | 344 s | 0.862 us | 535.1 mV | 27.62 mV | 71.65 mV | 0.9661 V |
 
-Fix: the chain deck runs the trapezoidal rule at 20 ps. Against the 5 ps reference it is no further off than gear at 10 ps was (eye 1 % low instead of 3 %, vctrl 7 mV low as before, lock the same) for half the time points and half the CPU. The vctrl shift grows as the square of the step (7, 12 and 18 mV at 20, 25 and 30 ps), so 20 ps was kept and the larger steps were not. The offset deck and the loop's detector-gain transients take the same method and step: two offset samples at ss_cold read 11.888 and 21.905 MHz of centre error instead of 11.908 and 22.089 MHz, and the loop at tt 81.46 degrees instead of 81.5, with 30 instead of 43 s and 42 instead of 58 s of CPU. Every other bench keeps gear, set for all runs in signoff/daufsk.toml.
+Fix: the chain deck runs the trapezoidal rule at 20 ps. Against the 5 ps reference it is no further off than gear at 10 ps was (eye 1 % low instead of 3 %, vctrl 7 mV low as before, lock the same) for half the time points and half the CPU. The vctrl shift grows as the square of the step (7, 12 and 18 mV at 20, 25 and 30 ps), so 20 ps was kept and the larger steps were not. The offset deck and the loop's detector-gain transients take the same method and step: two offset samples at ss_cold read 11.888 and 21.905 MHz of centre error instead of 11.908 and 22.089 MHz, and the loop at tt 81.46 degrees instead of 81.5, with 30 instead of 43 s and 42 instead of 58 s of CPU. Every other bench keeps gear, set for all runs in signoff/daufsk.toml. The method and KLU sit in one include, benches/integration.inc, and each deck keeps its 20 ps in its own `.tran` line.
 
 The error is larger where the devices are fast and hot. At the crossing of ff, 1.62 V and 85 C with low R and C and L at -10 % (`signoff sim benches/crossings.toml chain --corner ff_hot_low_vdd --at lerr=-0.1 --at start_high=0`, revision 74d9d49, alone on the machine):
 
@@ -34,4 +34,4 @@ The error is larger where the devices are fast and hot. At the crossing of ff, 1
 
 Both larger steps read vctrl low there, by 15 and 21 mV, and so the lock later and the eye smaller than the reference: pessimistic for the lock and the eye, optimistic by 17 and 24 mV for the control margin, whose worst value at the locked corners is 0.53 V against 0.2 V. The lock there is ill-conditioned (the crossed-corners note), so the 170 ns are mostly the slope of the detector average at the 15 mV of the lock condition. A 15 ps step would cost a third more CPU on every chain run, which the CI budget does not carry, and it was not run.
 
-Not done: the trapezoidal rule can ring on a sharp edge; the slicer output and the start-up switch of the rows that start from VDD are the sharpest edges in the chain, and the bit counts and lock figures above and in the sign-off run are what was checked for it. The run-length bench (`make run-length`) takes the same method and step; its results on revision 74d9d49 are within 0.7 mV of the earlier ones with gear at 10 ps (the note on the longest run of one tone).
+Not done: the trapezoidal rule can ring on a sharp edge; the slicer output and the start-up switch of the rows that start from VDD are the sharpest edges in the chain, and the bit counts and lock figures above and in the sign-off run are what was checked for it. The run-length bench (`make run-length`) takes the same method and step; its results on revision 74d9d49 are within 1.9 mV of the earlier ones, which were on the schematic with the 300 ns timer and gear at 10 ps (the note on the longest run of one tone).

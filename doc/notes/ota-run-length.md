@@ -6,21 +6,6 @@ While tracking, a run of one tone drives the OTA at its tracking slew for as lon
 
 | L | Run | Peak to peak with the PRBS7 after | Errors | Without the PRBS7 after | Bits inside 100 mV |
 |---|---|---|---|---|---|
-| -10 % | 32 ones | 82.3 mV | 0 | 69.4 mV | all 32 |
-| -10 % | 32 zeros | 89.0 mV | 0 | 72.1 mV | all 32 |
-| -10 % | 56 ones | 125.0 mV | 0 | 112.3 mV | 48 |
-| -10 % | 56 zeros | 131.1 mV | 0 | 116.5 mV | 45 |
-| +10 % | 32 ones | 83.4 mV | 0 | 70.3 mV | all 32 |
-| +10 % | 32 zeros | 86.1 mV | 0 | 73.1 mV | all 32 |
-| +10 % | 56 ones | 125.9 mV | 0 | 114.4 mV | 46 |
-| +10 % | 56 zeros | 124.4 mV | 0 | 118.6 mV | 44 |
-
-These are schematic figures of `signoff sim signoff/daufsk.toml run_length --corner ff_cold --at lerr=-0.1` and `--at lerr=0.1` with `--schematic`, on the revision with the short-channel varactor, gear at 10 ps. Each run took about 36 CPU minutes.
-
-`make run-length` on revision 74d9d49 (the 200 ns timer and 40 kohm fast path, limiter and Gilbert cell extracted, other blocks schematic, trapezoidal rule at 20 ps):
-
-| L | Run | Peak to peak with the PRBS7 after | Errors | Without the PRBS7 after | Bits inside 100 mV |
-|---|---|---|---|---|---|
 | -10 % | 32 ones | 82.2 mV | 0 | 69.3 mV | all 32 |
 | -10 % | 32 zeros | 89.0 mV | 0 | 72.0 mV | all 32 |
 | -10 % | 56 ones | 124.8 mV | 0 | 112.1 mV | 48 |
@@ -30,8 +15,8 @@ These are schematic figures of `signoff sim signoff/daufsk.toml run_length --cor
 | +10 % | 56 ones | 126.5 mV | 0 | 114.9 mV | 46 |
 | +10 % | 56 zeros | 126.3 mV | 0 | 119.3 mV | 44 |
 
-The tolerated run is unchanged at 32 bits of either tone.
+These are `make run-length` on revision 74d9d49 (`signoff sim signoff/daufsk.toml run_length --corner ff_cold --at lerr=-0.1` and `--at lerr=0.1`), with the 200 ns timer and 40 kohm fast path, the limiter and Gilbert cell extracted, the other blocks schematic, and the trapezoidal rule at 20 ps. An earlier run on the schematic of every block, with the 300 ns timer and gear at 10 ps, gave the same tolerated run and every figure within 1.9 mV of these; each of those runs took about 36 CPU minutes.
 
-daufsk tolerates runs of up to 32 equal bits of either tone (160 ns at 200 Mb/s), which covers a PRBS31 payload. Even 56 bits gave no bit errors and kept the coarse detector tracking. The limit is the ripple, and the PRBS7 after the run adds 10 to 17 mV to it, because the loop recovers from the run while the data already moves vctrl again. The zeros tone (1.75 GHz) is the tighter one by a few bits.
+daufsk tolerates runs of up to 32 equal bits of either tone (160 ns at 200 Mb/s), which covers a PRBS31 payload. Even 56 bits gave no bit errors and kept the coarse detector tracking. The limit is the ripple, and the PRBS7 after the run adds 7 to 17 mV to it, because the loop recovers from the run while the data already moves vctrl again. The zeros tone (1.75 GHz) is the tighter one by a few bits.
 
 The first version of the sweep sent runs of 36, 44 and 52 bits with a single PRBS7 between them. Every PRBS7 after the first still carried the recovery from the run before it, in the other direction, so the zeros of 36 bits read 109 mV and the sweep put the tolerated run of zeros at 0. Only the first run, 36 ones after the preamble, was clean (90.4 mV with the PRBS7 after it). The settling PRBS7 was added for that reason.
