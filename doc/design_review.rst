@@ -130,7 +130,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
    * - P6
      - CI took 32 minutes and 204 CPU minutes before any layout or new fault.
      - medium
-     - The offset deck is 140 ns with the centre taken as the mean of the two detuned halves, the loop's detector-gain transients are 120 ns, the lock point is found by bisection, the RF-CF fault reruns one loop instead of eight, and the chain and these decks use KLU. The layouts, their faults and the start-up rows were added at the same time, and a clean-clone run still took 46.9 minutes and 244 CPU-minutes, most of it in the 14 chain transients. The chain, offset and loop transients then moved from gear at 10 ps to the trapezoidal rule at 20 ps, which a comparison with gear at 5 ps showed to be as accurate as before (``doc/notes/chain-step.md``); a clean-clone run at 74d9d49 took 24.5 minutes and 124.9 CPU-minutes.
+     - The offset deck is 140 ns with the centre taken as the mean of the two detuned halves, the loop's detector-gain transients are 120 ns, the lock point is found by bisection, the RF-CF fault reruns one loop instead of eight, and the chain and these decks use KLU. The layouts, their faults and the start-up rows were added at the same time, and a clean-clone run still took 46.9 minutes and 244 CPU-minutes, most of it in the 14 chain transients. The chain, offset and loop transients then moved from gear at 10 ps to the trapezoidal rule at 20 ps, which a comparison with gear at 5 ps showed to be as accurate as before (``doc/notes/chain-step.md``); a clean-clone run at 74d9d49 took 24.5 minutes and 124.9 CPU-minutes, and one at dd429c6 22.1 minutes and 113.1 CPU-minutes.
      - the CI time and CPU in the README, from a clean-clone ``.ci/run`` timed with ``/usr/bin/time``
    * - B7
      - The drawn limiter's LVS netlist keeps every finger as its own device. The chain then held about 400 MOSFETs instead of 116 and a run did not finish in 20 minutes.

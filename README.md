@@ -15,7 +15,7 @@ The centre of the network, 1/sqrt(L(C1+C2)), drifts with process, temperature an
 
 ## Results
 
-The limiters and the Gilbert cell are drawn in Magic, and every chain, offset and loop run simulates their capacitance-only extraction. The bias, discriminator, OTA and slicer are still schematics with estimated wire loads. Every figure below comes from the sign-off run `signoff run signoff/daufsk.toml` that `make check` made at revision 74d9d49 in a clean clone. The chain, offset and loop transients run the trapezoidal rule at a 20 ps step (the note on the chain's step compares it with gear at 5 and 10 ps). Each chain run starts from a 200 ns supply ramp with no initial condition inside daufsk. Each row is run at tt, ss_cold, ss_hot and ff_cold with L at -10 % and +10 %, and the worst case is shown.
+The limiters and the Gilbert cell are drawn in Magic, and every chain, offset and loop run simulates their capacitance-only extraction. The bias, discriminator, OTA and slicer are still schematics with estimated wire loads. Every figure below comes from the sign-off run `signoff run signoff/daufsk.toml` that `make check` made at revision dd429c6 in a clean clone (the same figures as at 74d9d49). The chain, offset and loop transients run the trapezoidal rule at a 20 ps step (the note on the chain's step compares it with gear at 5 and 10 ps). Each chain run starts from a 200 ns supply ramp with no initial condition inside daufsk. Each row is run at tt, ss_cold, ss_hot and ff_cold with L at -10 % and +10 %, and the worst case is shown.
 
 The headline case of the specification holds: with the tank inductor 10 % off either way, at 1.62 V, on the extracted limiter and Gilbert cell, the chain gives zero bit errors over the PRBS7 at ss_cold and at ss_hot.
 
@@ -81,7 +81,7 @@ The simulator, Magic, Netgen, KLayout, the SKY130 kit under `PDK_ROOT` and the `
     make chain    # the whole chain at typical with the nominal tank
     make check    # the Tcl tests, the layouts, then the sign-off of the limiter, the Gilbert cell and the chain
 
-A clean-clone `.ci/run` at revision 74d9d49, with an empty HOME and nothing else running on the 8-core machine, took 24.5 minutes and 124.9 CPU-minutes (user plus system, from `/usr/bin/time`), within our aim of 30 minutes and 150 CPU-minutes. At dbc0e2e it had taken 46.9 minutes and 244 CPU-minutes. The difference is the integration: the 14 chain transients of 2.82 us, the 40 offset samples and the loop's detector-gain transients now run the trapezoidal rule at a 20 ps step instead of gear at 10 ps, half the time points, and a chain run alone at tt takes about 5.6 minutes of CPU instead of 11.
+A clean clone of revision dd429c6 beside the project, with an empty HOME and nothing else running on the 8-core machine, passed `.ci/run` in 22.1 minutes and 113.1 CPU-minutes (user plus system, from `/usr/bin/time`); at 74d9d49 it took 24.5 minutes and 124.9 CPU-minutes. Both are within our aim of 30 minutes and 150 CPU-minutes. At dbc0e2e it had taken 46.9 minutes and 244 CPU-minutes. The difference is the integration: the 14 chain transients of 2.82 us, the 40 offset samples and the loop's detector-gain transients now run the trapezoidal rule at a 20 ps step instead of gear at 10 ps, half the time points. A chain run alone at tt, with the limiter and the Gilbert cell extracted, takes about 5.6 minutes of CPU instead of 11 (the note on the chain's step).
 
 `make layout` draws both blocks into `build/layout` and extracts them for simulation. `make plots` needs gnuplot (Debian's gnuplot-nox) and redraws the pictures above from the last sign-off run. Block benches run with `make limiter`, `make varactor`, `make ota-range`, `make gilbert`, `make slicer` and `make bias`; `make crossings` runs them at the crossed corners, `make varactor-nqs` gives the varactor's lock points with the channel's non-quasi-static delay switched on as an estimate, and `make run-length` sweeps long runs of one tone. What they showed is kept in `doc/notes/`.
 
