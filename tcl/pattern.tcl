@@ -2,6 +2,8 @@
 
 namespace eval pattern {
     variable bit_ns 5.0
+    variable bit_ns_default 5.0
+    # 2 us of 1010 at 200 Mb/s
     variable preamble_bits 400
     # ones after the PRBS7, the longest run of a PRBS31; the Makefile's RUN_BITS must match
     variable run_bits 31
@@ -29,10 +31,24 @@ proc pattern::preamble {{count 400}} {
     return $bits
 }
 
-# Preamble, PRBS7, then any extra bits
-proc pattern::packet {{extra {}}} {
+# Preamble, PRBS7, then any extra bits. The preamble lasts 2 us at any rate, so a
+# bit time other than 5 ns scales its count.
+proc pattern::packet {{extra {}} {bit_ns 5.0}} {
+    return [concat [preamble [preamble_count $bit_ns]] [prbs7] $extra]
+}
+
+# Preamble bits for a bit time in ns: 400 at 5 ns, 800 at 2.5 ns
+proc pattern::preamble_count {bit_ns} {
     variable preamble_bits
-    return [concat [preamble $preamble_bits] [prbs7] $extra]
+    variable bit_ns_default
+    if {![string is double -strict $bit_ns] || $bit_ns <= 0} {
+        error "pattern: bit time '$bit_ns' is not a positive number of ns"
+    }
+    set count [expr {$preamble_bits * $bit_ns_default / $bit_ns}]
+    if {abs($count - round($count)) > 1e-9} {
+        error "pattern: a bit time of $bit_ns ns does not divide the 2 us preamble"
+    }
+    return [expr {int(round($count))}]
 }
 
 # Preamble, then for each length and tone two PRBS7s and the run, then a last

@@ -35,4 +35,29 @@ test stimulus-4 {a run length that is not a number is refused} -body {
     exec tclsh [file join $root tcl stimulus.tcl] --ladder [file join [temporaryDirectory] refused.inc] 36 many
 } -returnCodes error -match glob -result {*not a positive integer*}
 
+test stimulus-5 {the bit file for the model holds the same packet as the PWL source} -body {
+    set fresh [makeFile {} packet_bits.txt]
+    exec tclsh [file join $root tcl stimulus.tcl] --bits $fresh 111
+    string trim [read_file $fresh]
+} -cleanup {
+    removeFile packet_bits.txt
+} -result [join [pattern::packet {1 1 1}] ""]
+
+test stimulus-6 {at 2.5 ns a bit the preamble keeps its 2 us with 800 bits} -body {
+    set fresh [makeFile {} packet_400.txt]
+    exec tclsh [file join $root tcl stimulus.tcl] --bit-ns 2.5 --bits $fresh
+    set bits [string trim [read_file $fresh]]
+    list [string length $bits] [string range $bits 800 end]
+} -cleanup {
+    removeFile packet_400.txt
+} -result [list [expr {800 + 127}] [join [pattern::prbs7] ""]]
+
+test stimulus-7 {a bit time that does not divide the preamble is refused} -body {
+    exec tclsh [file join $root tcl stimulus.tcl] --bit-ns 3 [file join [temporaryDirectory] refused.inc]
+} -returnCodes error -match glob -result {*does not divide the 2 us preamble*}
+
+test stimulus-8 {a bit time that is not a number is refused} -body {
+    exec tclsh [file join $root tcl stimulus.tcl] --bit-ns fast [file join [temporaryDirectory] refused.inc]
+} -returnCodes error -match glob -result {*positive number of ns*}
+
 cleanupTests
