@@ -47,9 +47,13 @@ proc substrate_tap {x1 y1 x2 y2} {
     rect mcon [expr {$x1 + 0.415}] [expr {$y1 + 0.415}] [expr {$x2 - 0.415}] [expr {$y2 - 0.415}]
 }
 
-proc port_label {name layer x1 y1 x2 y2 index} {
+proc net_label {name layer x1 y1 x2 y2} {
     box values [snap5 $x1] [snap5 $y1] [snap5 $x2] [snap5 $y2]
     label $name c $layer
+}
+
+proc port_label {name layer x1 y1 x2 y2 index} {
+    net_label $name $layer $x1 $y1 $x2 $y2
     port make $index
 }
 
@@ -351,6 +355,17 @@ port_label outp m3 $outp_x $out_b_bottom [expr {$outp_x + 0.5}] $out_b_top 5
 port_label outn m3 $outn_x $out_a_bottom [expr {$outn_x + 0.5}] $out_a_top 6
 port_label nbias m3 $nbias_x 0.6 [expr {$nbias_x + 0.5}] 1.6 7
 port_label vcmi m1 1.05 18.2 1.3 19.6 8
+
+# Benches probe the gate and stage nodes by their schematic names, and
+# the extraction keeps a name only where the top cell labels the net.
+net_label gatep m2 [expr {$cap_x + 13.2}] [expr {$pair_y + 5.6}] [expr {$cap_x + 14.2}] [expr {$pair_y + 5.93}]
+net_label gaten m2 [expr {$cap_x + 13.2}] [expr {$pair_y - 0.05}] [expr {$cap_x + 14.2}] [expr {$pair_y + 0.28}]
+foreach n {1 2} centre [lrange $stage_x 0 1] {
+    set out_a [expr {$centre + 6.95}]
+    set out_b [expr {$centre + 7.75}]
+    net_label stage${n}n m3 $out_a $out_a_bottom [expr {$out_a + 0.5}] $out_a_top
+    net_label stage${n}p m3 $out_b $out_b_bottom [expr {$out_b + 0.5}] $out_b_top
+}
 
 gds write limiter
 
