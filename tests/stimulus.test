@@ -19,6 +19,14 @@ test stimulus-1 {the committed FSK source is what the generator writes} -body {
     removeFile fsk_fresh.inc
 } -result 1
 
+test stimulus-1b {the committed 400 Mb/s source is what the generator writes} -body {
+    set fresh [makeFile {} fsk_fresh_400.inc]
+    exec tclsh [file join $root tcl stimulus.tcl] --bit-ns 2.5 $fresh [string repeat 1 $pattern::run_bits]
+    expr {[read_file $fresh] eq [read_file [file join $root tests cases fsk_packet_400.inc]]}
+} -cleanup {
+    removeFile fsk_fresh_400.inc
+} -result 1
+
 test stimulus-2 {extra bits other than 0 and 1 are refused} -body {
     exec tclsh [file join $root tcl stimulus.tcl] [file join [temporaryDirectory] refused.inc] 10x1
 } -returnCodes error -match glob -result {*must be 0 and 1*}

@@ -1,0 +1,41 @@
+* daufsk chain at 400 Mb/s: 2 us of 1010 preamble, PRBS7, then 31 ones
+.param lerr=0
+.param start_high=0
+.param amp=60m
+
+.include ../spice/daufsk.spice
+.include fsk_source_400.inc
+.include tank.inc
+
+* supply and bias
+.param ramp=200n
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+ibias vdd ibias_src 50u
+rbias ibias_src ibias 50
+
+xdut vdd 0 inp inn lp ln ibias vctrl dout daufsk
+xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
+
+* start from VDD, as in the 200 Mb/s chain
+vhold hold 0 pwl(0 {start_high > 0.5 ? 1 : 0} {ramp} {start_high > 0.5 ? 1 : 0} {ramp+1n} 0)
+shold vdd vctrl hold 0 startswitch
+.model startswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+.include integration.inc
+
+* The packet ends at 2.395 us; 20 ns more covers the slicer's latency.
+.tran 20p 2.415u
+.save v(xdut.detp) v(xdut.detn) v(vctrl) v(dout) v(vdd) i(vdd)
+
+.control
+run
+linearize
+let det = v(xdut.detp) - v(xdut.detn)
+let slicer = v(xdut.detn) - v(xdut.detp)
+let control = v(vctrl)
+let data = v(dout)
+let supply = v(vdd)
+let current = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata chain.dat det slicer control data supply current
+.endc
