@@ -3,20 +3,22 @@ SIGNOFF ?= signoff
 CONFIG := signoff/daufsk.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 STIMULUS := tests/cases/fsk_packet.inc
+STIMULUS_400 := tests/cases/fsk_packet_400.inc
 RUN_BITS := 1111111111111111111111111111111
 LAYOUTS := limiter gilbert
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all stimulus test chain check signoff layout limiter varactor ota-range gilbert slicer bias blocks varactor-nqs crossings plots clean
+.PHONY: model model-params model-rate chain-400 ber curves datasheet-plots
 
 all: stimulus test
 
-stimulus: $(STIMULUS)
+stimulus: $(STIMULUS) $(STIMULUS_400)
 
 $(STIMULUS): tcl/stimulus.tcl tcl/pattern.tcl
 	tclsh tcl/stimulus.tcl $@ $(RUN_BITS)
 
-test: stimulus
+test: stimulus model-test
 	tclsh tests/all.tcl
 
 # whole chain, typical corner, nominal tank
@@ -89,6 +91,42 @@ crossings:
 
 clean:
 	rm -rf build spec
+
+# real-number model: its own bench at typical, and its parameter file for the tests
+model: stimulus
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model
+
+model-params:
+	rm -rf build/model-params/tt
+	$(SIGNOFF) sim $(CONFIG) model_params --corner tt --out build/model-params/tt
+	cp $$(find build/model-params/tt -name daufsk_params.svh | head -n 1) tests/cases/model_params_tt.svh
+
+# 400 Mb/s on the model at every corner, and on the transistors at typical
+model-rate:
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) model_run --corner $$corner \
+	  --at lerr=-0.1,0.1 --at bit_ns=2.5 --out build/model-rate/$$corner || exit 1; done
+
+chain-400: $(STIMULUS_400)
+	$(SIGNOFF) sim $(CONFIG) chain_400 --corner tt --at lerr=-0.1,0.1 --out build/chain-400
+
+$(STIMULUS_400): tcl/stimulus.tcl tcl/pattern.tcl
+	tclsh tcl/stimulus.tcl --bit-ns 2.5 $@ $(RUN_BITS)
+
+# bit errors against input level on the model, typical corner
+ber:
+	$(SIGNOFF) sim $(CONFIG) model_ber --corner tt --out build/ber
+
+# datasheet curves on the transistors at typical, and the datasheet's pictures
+curves:
+	$(SIGNOFF) sim $(CONFIG) limiter_sweep --corner tt --out build/curves/limiter
+	$(SIGNOFF) sim $(CONFIG) detector_sweep --corner tt --out build/curves/detector
+	$(SIGNOFF) sim $(CONFIG) varactor --corner tt --at lerr=0 --out build/curves/varactor
+
+# needs gnuplot; reads the curves, the last sign-off run and the bit-error sweep
+datasheet-plots:
+	tclsh tcl/datasheet_plots.tcl doc/plots build/curves/limiter build/curves/detector build/curves/varactor $(RUNS)
+
+include model/model.mk
 
 # vctrl and eye pictures from the last sign-off run, into doc/plots
 RUNS = build/signoff/daufsk/spec/chain

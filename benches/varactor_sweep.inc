@@ -45,6 +45,29 @@ while n > 0
   end
   let n = n - 1
 end
+
+* centre table and the tank at the lock point, written for the model
+* These go to files only, so that the figures below stay the bench's figures.
+set wr_singlescale
+set wr_vecnames
+setplot new
+let control = op1.control
+let centre = op1.centre
+setscale control
+wrdata varactor_table.dat centre
+setplot op1
+if lock >= 0
+  set level = "$&lock"
+  alter vcontrol dc = $level
+  ac lin 141 1.4g 2.8g
+  let phase = 180 / pi * ph((v(lp) - v(ln)) / (v(inp) - v(inn)))
+  let v2_per_v1 = mag((v(lp) - v(ln)) / (v(inp) - v(inn)))
+  let v1_per_vs = mag((v(inp) - v(inn)) / (v(sourcep) - v(sourcen)))
+  wrdata varactor_lock.dat phase v2_per_v1 v1_per_vs
+  destroy
+  setplot op1
+end
+
 let dip = vecmin(centre) / 1e6
 let at_zero = centre[0] / 1e6
 let at_top = centre[points - 1] / 1e6
