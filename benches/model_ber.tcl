@@ -26,11 +26,11 @@ proc start {folder compiled level bits step_ps} {
     set log [file join $folder ber_$level.log]
     set arguments [list +amp=[expr {$level / 1000.0}] +noise=1 +seed=[expr {1000 + $level}] \
         +ber_bits=$bits +dt_ps=$step_ps]
-    return [open |[list vvp -n $compiled {*}$arguments > $log 2>@1] r]
+    # opened for writing, since the run's output goes to its log
+    return [open |[list vvp -n $compiled {*}$arguments > $log 2>@1] w]
 }
 
 proc finish {folder level channel} {
-    fconfigure $channel -blocking 1
     if {[catch {close $channel} message]} {
         error "model_ber: the run at $level mV failed: $message"
     }
