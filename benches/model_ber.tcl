@@ -53,7 +53,7 @@ if {[catch {
     set running {}
     set results [dict create]
     foreach level $levels {
-        if {[llength $running] >= $jobs} {
+        if {[llength $running] / 2 >= $jobs} {
             set running [lassign $running oldest_level oldest_channel]
             dict set results $oldest_level [finish $folder $oldest_level $oldest_channel]
         }
