@@ -9,7 +9,7 @@ LAYOUTS := limiter gilbert
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all stimulus test chain check signoff layout limiter varactor ota-range gilbert slicer bias blocks varactor-nqs crossings plots clean
-.PHONY: model model-params model-rate chain-400 ber curves datasheet-plots
+.PHONY: model model-params model-rate chain-400 ber curves
 
 all: stimulus test
 
@@ -122,14 +122,12 @@ curves:
 	$(SIGNOFF) sim $(CONFIG) detector_sweep --corner tt --out build/curves/detector
 	$(SIGNOFF) sim $(CONFIG) varactor --corner tt --at lerr=0 --out build/curves/varactor
 
-# needs gnuplot; reads the curves, the last sign-off run and the bit-error sweep
-datasheet-plots:
-	tclsh tcl/datasheet_plots.tcl doc/plots build/curves/limiter build/curves/detector build/curves/varactor $(RUNS)
-
 include model/model.mk
 
-# vctrl and eye pictures from the last sign-off run, into doc/plots
+# the datasheet's pictures, into doc/plots; needs gnuplot. They read the last
+# sign-off run, make curves and make ber.
 RUNS = build/signoff/daufsk/spec/chain
 plots: layout
-	tclsh tcl/plots.tcl doc/plots $(filter-out %start_high_1,$(wildcard $(RUNS)/*_lerr_*))
+	tclsh tcl/datasheet_plots.tcl doc/plots build/curves/limiter build/curves/detector build/curves/varactor \
+	  $(wildcard build/ber/spec/model_ber/*) $(wildcard $(RUNS)/*_lerr_*)
 	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; done

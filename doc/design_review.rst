@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading it against the specification, the kit's model cards and a behavioural model of the loop. A second reading of the plan added cases S1 to S3. Findings met while building the first circuits are listed as B rows. The first whole chain was then reviewed by reading its netlists and waveforms and by running its own benches with other starts, stimuli and corners, which gave the P rows. Each row names the check that now covers it. Where a check still fails, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading it against the specification, the kit's model cards and a behavioural model of the loop. A second reading of the plan added cases S1 to S3. Findings met while building the first circuits are listed as B rows. The first whole chain was then reviewed by reading its netlists and waveforms and by running its own benches with other starts, stimuli and corners, which gave the P rows. The real-number model was checked against the transistor chain at every locked corner and its parameter benches against the block benches, which gave the M rows. Each row names the check that now covers it. Where a check still fails, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - An OTA mirror of pfet_01v8 needs about 1.15 V of Vsg at ss_cold, which puts both input devices in triode. The loop gain falls to about 0.03 and vctrl parks near 0.47 V.
      - high
      - The mirror is pfet_01v8_lvt and the RF-CF divider (0.75) lowers the OTA input. The slicer mirror is lvt as well.
-     - ``make ota-range``; chain ``lock_time``; ``loop_phase_margin``. The planted fault that opens the OTA mirror is not built yet (pending).
+     - ``make ota-range``; chain ``lock_time``; ``loop_phase_margin``; the planted fault ``ota_mirror_open`` on ``lock_time_typical``
    * - R3
      - One OTA slew cannot meet both lock time and ripple over the MIM spread: lock from 1.4 V of travel needs at least 0.9 V/us, ripple needs at most 1.0 V/us.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - A loop that never centres still passes every chain row, because the triangular detector keeps the eye open up to about 150 MHz of centre error.
      - high
      - The lock condition includes the detector average. The chain also prints ``det_avg_mv`` and ``vctrl_lock_v``.
-     - chain ``lock_time``; the mirror-open fault (pending)
+     - chain ``lock_time``; the planted fault ``ota_mirror_open`` on ``lock_time_typical``
    * - R7
      - The limiters were budgeted from 45 mV, but V2 at 1.75 GHz with L at -10 % is only about 34 mV. Unequal tone amplitudes at V2 then shift the detector average by about 40 mV.
      - medium
@@ -152,3 +152,33 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - high
      - The timer is 200 ns and the fast path beside the average resistors 40 kohm, which brings the handover at ss_cold from 824 to 608 ns after the detector settles. The same case then read 54.7 mV.
      - ``control_ripple_long_run`` at every corner; ota_range ``handover_ns``
+   * - M1
+     - The limiter bench stopped on the drawn limiter (``v(x3.gatep)`` invalid), because the extraction named the six inner nets it probes by position. ``make limiter`` had not run since the layout.
+     - medium
+     - The layout script labels the six nets with their schematic names. Only labels changed, and the drawn limiter's own sign-off gives the same figures (``doc/notes/limiter-layout-inner-labels.md``).
+     - ``make limiter``; the ``model_params`` bench, which runs the limiter bench's body
+   * - M2
+     - ota_range's acquisition transconductance is taken after the OTA has handed over to tracking at tt and ff_cold (its own check reads 0.114 and 0.605 of vdd), so it reads 260 uS at tt against 119 uS with the step held.
+     - medium
+     - No row uses it. The model takes both transconductances from its OTA sub-deck, which forces each tail step (``doc/notes/ota-range-acquisition-gm.md``).
+     - ``benches/model_ota.inc`` in every model bench
+   * - M3
+     - The model's first phase law, with a constant Q, centred the loop at the tones' geometric mean (1.984 GHz), about 28 mV of vctrl from the bench tank's RMS centre.
+     - medium
+     - The law carries the bench inductor's loss, and the Q fit uses the same law (``doc/notes/model-tank-centre.md``).
+     - ``tests/model_params.test`` fit-q-1 and fit-q-1b; ``make model-test`` chain case
+   * - M4
+     - The model locked in 1.51 us at tt against the transistors' 1.035 us. The OTA's output current depends on vctrl (163 uA at 0 V, 25 uA from 0.4 to 1.3 V, 12 uA at 1.7 V while acquiring), and the capacitance on vctrl runs from 18.1 to 22.7 pF, where the model had one current and one capacitance.
+     - medium
+     - The OTA sub-deck measures both on a grid of held output levels, and the model interpolates them. The model now locks in 1.325 us at tt, still 24 to 34 % late at tt and ff_cold and within 1 to 21 % at ss_cold and ss_hot; its eye at ff_cold is 24 % low. Neither is a row, the agreement row is the eye at tt, and both are written down in ``model/README.md``.
+     - the ``model`` bench (``lock_us``, ``eye_error_pct``); ``make model-rate``
+   * - M5
+     - The detector sweep's first cut read 717 mV at 1.5 GHz against 401 mV after 1 us, because the bias and the input common mode were still settling from the supply ramp.
+     - low
+     - The sweep settles once for 1 us and then steps the tone in one transient (``doc/notes/detector-sweep-settling.md``).
+     - ``detector_sweep`` ``det_drift_mv``
+   * - M6
+     - Every slip in the bias block that comes near closing the model's eye (625 mV against 80 mV) also breaks a block bench that the model reads, which signoff counts as no catch.
+     - medium
+     - The eye stays a row on the model, and the planted fault draws the OTA's tracking tail at the boost's width, which the model's long-run ripple at tt catches (161.9 mV against 100 mV; ``doc/notes/model-fault.md``).
+     - fault ``ota_tracking_tail_wide`` on ``model_ripple_long_run_typical``

@@ -128,6 +128,24 @@ The other benches are compiled with `tb_chain.sv`, which holds the shared source
 
 A tone above the centre leaves theta below 90 degrees, so det is negative and the OTA sinks its full tracking current for the length of the run. The RF-CF's lag returns after the run what it took at its start, so vctrl moves by the tracking slew times the run within a few percent. With L doubled the centre stays below 1.75 GHz at every vctrl, and with L halved above 2.25 GHz, so both tones push the same way and vctrl parks at a rail. At the bottom it rides a few millivolts up with the bits, since the OTA sources current there whenever its input is only weakly reversed.
 
+## Against the transistors
+
+The model on the chain's packet at 200 Mb/s against the transistor chain of the clean-clone sign-off run at revision dd429c6 (limiter and Gilbert cell extracted), each from `model_params` at that corner and `tb_chain` at the corner's supply. These model runs were made while the OTA's tables went in, before their lookup was cached to 1 mV steps of vctrl; at tt the committed model gives the same figures (`model_run` at tt: lock 1.325 us, eye 624.8 mV, ripple 24.2 mV). Every run read no bit errors.
+
+| Corner, L error | Lock, model and chain | Eye, model and chain | Ripple, model and chain |
+|---|---|---|---|
+| tt, -10 % | 1.486 and 1.128 us | 623 and 650 mV | 24.6 and 24.8 mV |
+| tt, 0 | 1.325 and 1.035 us | 625 and 648 mV | 24.2 and 25.0 mV |
+| tt, +10 % | 1.305 and 1.051 us | 625 and 640 mV | 24.5 and 25.3 mV |
+| ss_cold, -10 % | 1.573 and 1.396 us | 762 and 792 mV | 21.1 and 22.8 mV |
+| ss_cold, +10 % | 1.634 and 1.616 us | 757 and 775 mV | 21.8 and 23.2 mV |
+| ss_hot, -10 % | 1.657 and 1.372 us | 734 and 741 mV | 22.0 and 22.2 mV |
+| ss_hot, +10 % | 1.546 and 1.450 us | 734 and 723 mV | 22.6 and 22.8 mV |
+| ff_cold, -10 % | 1.305 and 0.975 us | 411 and 556 mV | 24.7 and 27.3 mV |
+| ff_cold, +10 % | 1.146 and 0.862 us | 408 and 535 mV | 24.3 and 27.6 mV |
+
+The eye agrees within 5 % everywhere but ff_cold, where the model reads 24 to 26 % low. The lock is 1 to 34 % late. In the chain the detector far from lock reaches about 0.64 V on the 1.75 GHz bits, while the model tops out near 0.30 V, and during acquisition the chain's OTA delivers about 20 % more current at mid-range than its own bench with the output held (28.9 against 23.6 uA at 0.45 V). The detector's common mode is still 1.24 V at 200 ns and reaches its 1.45 V only by 700 ns, so we think the bias is still settling after the ramp and runs every tail high. That has not been confirmed with nbias saved in a chain run. Both belong to the ramp's first microsecond, which the model leaves out, so the model's lock is conservative.
+
 ## Limits
 
 - The blocks are off until the supply reaches the top of the control window, so the loop starts at the end of the ramp, while the transistor OTA has already taken vctrl to about 60 mV by then. The OTA's extra current at low vctrl makes up for most of that within some 30 ns.

@@ -3,3 +3,9 @@
 Small inputs written for the Tcl tests. The waveform files follow the table that ngspice's `wrdata` writes with `wr_singlescale` and `wr_vecnames` set: a header of vector names, then one row a time point. `waveform_garbled.dat` has a damaged number and `waveform_cut.dat` a short row; both must be refused.
 
 `fsk_packet.inc` (the chain's packet, with the run of ones after the PRBS7) and `run_ladder.inc` (the run-length sweep) are written by `tcl/stimulus.tcl`, and the stimulus tests check that they match what it writes now.
+
+`fsk_packet_400.inc` is the same packet at 400 Mb/s (`tclsh tcl/stimulus.tcl --bit-ns 2.5`), also checked against the generator.
+
+`model_params_tt.svh` holds the real-number model's parameters at tt, written by `make model-params` from the block benches (the `model_params` bench, then a copy). `make model-test` uses it, so that the model's own checks need no transistor run. Regenerate it when a block or a block bench changes.
+
+`values_small.csv` is a short table in the form of a sign-off run's `values.csv`, for the datasheet table's tests.
