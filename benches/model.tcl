@@ -15,8 +15,9 @@ proc model::simulate {folder name bits vdd amp lerr start_high} {
     return [chain::figures $table 5]
 }
 
-# The transistor chain at nominal L from 0 V, in a folder of its own, read by chain_post
-proc model::chain {folder} {
+# The transistor chain at nominal L from 0 V, in a folder of its own, started in
+# the background so that it runs beside the block benches
+proc model::chain_start {folder} {
     global root
     set chain [file join $folder chain]
     file mkdir $chain
@@ -28,7 +29,25 @@ proc model::chain {folder} {
         error "model: spice/daufsk.spice holds no daufsk subcircuit"
     }
     set body "$subckt\n[model_params::bench_body [file join $root benches chain.sp]]\n.param lerr=0\n.param start_high=0"
-    model_params::simulate $chain chain $body
+    set deck [model_params::write_deck $chain chain $body]
+    set here [pwd]
+    cd $chain
+    set channel [open |[list ngspice -b $deck > [file join $chain chain.log] 2>@1] w]
+    cd $here
+    return $channel
+}
+
+# Waits for the chain, then reads its eye with chain_post
+proc model::chain_finish {folder channel} {
+    global root
+    set chain [file join $folder chain]
+    if {[catch {close $channel} message]} {
+        error "model: ngspice failed on the chain: $message"
+    }
+    set handle [open [file join $chain chain.log] r]
+    set text [read $handle]
+    close $handle
+    model_params::check_log chain $text
     if {[catch {exec env SIGNOFF_DIR=$chain tclsh [file join $root benches chain_post.tcl] 2>@1} text]} {
         error "model: chain_post failed: $text"
     }
@@ -45,7 +64,11 @@ proc model::main {} {
     set folder [file normalize $env(SIGNOFF_DIR)]
     set vdd $env(SIGNOFF_VDD)
 
-    model_params::run $folder $env(SIGNOFF_CORNER)
+    set chain [chain_start $folder]
+    if {[catch {model_params::run $folder $env(SIGNOFF_CORNER)} message]} {
+        catch {close $chain}
+        error $message
+    }
     model_sim::compile $folder tb_chain
     set bits [model_sim::bits $folder 5 [string repeat 1 $pattern::run_bits]]
 
@@ -56,7 +79,7 @@ proc model::main {} {
         incr stretch [dict get [simulate $folder $name $bits $vdd 0.03 $lerr $start_high] bit_errors]
     }
 
-    set chain_eye [chain $folder]
+    set chain_eye [chain_finish $folder $chain]
     if {$chain_eye <= 0} {
         error "model: the transistor chain's eye is closed ($chain_eye mV)"
     }

@@ -469,16 +469,59 @@ proc model_params::slicer {folder} {
         [list SLICER_OFFSET_V $offset "slicer sub-deck: input threshold, inp - inn"]]
 }
 
-# All benches into daufsk_params.svh in the folder; returns the entries
+# One block's benches in a child tclsh, started in the background; its entries go
+# to a file in the folder, its output to a log
+proc model_params::spawn {folder part args} {
+    variable root
+    set log [file join $folder part_$part.log]
+    set script [file join $root tcl model_params.tcl]
+    return [open |[list tclsh $script --part $part $folder {*}$args > $log 2>@1] w]
+}
+
+proc model_params::collect {folder part channel} {
+    if {[catch {close $channel} message]} {
+        set log [file join $folder part_$part.log]
+        set handle [open $log r]
+        set text [string trim [read $handle]]
+        close $handle
+        error "model_params: the $part benches failed: [lindex [split $text \n] end] (see $log)"
+    }
+    set handle [open [file join $folder part_$part.entries] r]
+    set entries [read $handle]
+    close $handle
+    return $entries
+}
+
+# All benches into daufsk_params.svh in the folder; returns the entries. The
+# discriminator runs first, since its lock point sets the noise and OTA decks,
+# and the other blocks run beside it, each on one ngspice thread.
 proc model_params::run {folder corner} {
-    set disc [discriminator $folder]
+    set running {}
+    foreach part {limiter gilbert slicer} {
+        dict set running $part [spawn $folder $part]
+    }
+    if {[catch {discriminator $folder} disc]} {
+        dict for {part channel} $running {
+            catch {close $channel}
+        }
+        error $disc
+    }
     set vlock [dict get $disc vlock]
+    foreach part {noise ota} {
+        dict set running $part [spawn $folder $part $vlock]
+    }
     set entries [dict get $disc entries]
-    lappend entries {*}[limiter $folder]
-    lappend entries {*}[noise $folder $vlock]
-    lappend entries {*}[gilbert $folder]
-    lappend entries {*}[ota $folder $vlock]
-    lappend entries {*}[slicer $folder]
+    set failures {}
+    foreach part {limiter noise gilbert ota slicer} {
+        if {[catch {collect $folder $part [dict get $running $part]} found]} {
+            lappend failures $found
+        } else {
+            lappend entries {*}$found
+        }
+    }
+    if {$failures ne {}} {
+        error [join $failures "\n"]
+    }
     write [file join $folder daufsk_params.svh] $corner $entries
     return $entries
 }
@@ -491,4 +534,27 @@ proc model_params::value {entries name} {
         }
     }
     error "model_params: no entry $name"
+}
+
+# tclsh model_params.tcl --part NAME FOLDER ?VLOCK?: one block's entries into
+# FOLDER/part_NAME.entries
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv flag part folder vlock
+    if {$flag ne "--part" || $part ni {limiter gilbert slicer noise ota} || $folder eq ""} {
+        puts stderr "usage: model_params.tcl --part limiter|gilbert|slicer|noise|ota FOLDER ?VLOCK?"
+        exit 2
+    }
+    if {[catch {
+        if {$part in {noise ota}} {
+            set entries [model_params::$part $folder $vlock]
+        } else {
+            set entries [model_params::$part $folder]
+        }
+        set handle [open [file join $folder part_$part.entries] w]
+        puts $handle $entries
+        close $handle
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
 }
