@@ -13,7 +13,7 @@ namespace eval datasheet {
         control_margin "vctrl distance to either rail" "over the PRBS7" V extracted
         bit_errors "Bit errors over the PRBS7" "60 mV input" "" extracted
         loop_phase_margin "Centering loop phase margin" "worse tail step" deg "extracted front end, schematic OTA"
-        centre_error "Centre error from offsets" "40 mismatch samples" MHz schematic
+        centre_error "Centre error from offsets" "40 mismatch samples at ss_cold" MHz "extracted Gilbert cell, schematic OTA"
         time_to_tracking_hot "Time to tracking, quiet input" "ff, 85 C" ns schematic
         startup_acquiring "Coarse detector acquiring after a supply ramp" "200 ns and 20 us ramps, share of vdd" "" schematic
     }

@@ -15,7 +15,7 @@ The centre of the network, 1/sqrt(L(C1+C2)), drifts with process, temperature an
 
 ## Results
 
-The limiters and the Gilbert cell are drawn in Magic, and every chain, offset and loop run simulates their capacitance-only extraction. The bias, discriminator, OTA and slicer are still schematics with estimated wire loads. Every figure below comes from the sign-off run `signoff run signoff/daufsk.toml` that `make check` made at revision dd429c6 in a clean clone (the same figures as at 74d9d49). The chain, offset and loop transients run the trapezoidal rule at a 20 ps step (the note on the chain's step compares it with gear at 5 and 10 ps). Each chain run starts from a 200 ns supply ramp with no initial condition inside daufsk. Each row is run at tt, ss_cold, ss_hot and ff_cold with L at -10 % and +10 %, and the worst case is shown.
+The limiters and the Gilbert cell are drawn in Magic, and every chain, offset and loop run simulates their capacitance-only extraction. The bias, discriminator, OTA and slicer are still schematics with estimated wire loads. Every figure below comes from the sign-off run `signoff run signoff/daufsk.toml` that `make check` made at revision 674a6a4 in a clean clone. The chain's figures are the same as at dd429c6, since no circuit has changed since. The chain, offset and loop transients run the trapezoidal rule at a 20 ps step (the note on the chain's step compares it with gear at 5 and 10 ps). Each chain run starts from a 200 ns supply ramp with no initial condition inside daufsk. Each row is run at tt, ss_cold, ss_hot and ff_cold with L at -10 % and +10 %, and the worst case is shown.
 
 The headline case of the specification holds: with the tank inductor 10 % off either way, at 1.62 V, on the extracted limiter and Gilbert cell, the chain gives zero bit errors over the PRBS7 at ss_cold and at ss_hot.
 
@@ -30,8 +30,8 @@ The headline case of the specification holds: with the tank inductor 10 % off ei
 | Control margin to either rail | at least 0.2 V | 0.531 V | ss_cold, L -10 % |
 | Loop phase margin | at least 45 degrees | 78.4 degrees | ss_cold, L +10 % |
 | Centre error, 40 mismatch samples | at most 50 MHz | 22.6 MHz | ss_cold, sample 10 |
-| Model eye height against the transistors | at most 15 % | not measured, the model is not built | |
-| Model bit errors at 30 mV, L off by 15 % (stretch) | 0 | not measured, the model is not built | |
+| Model eye height against the transistors | at most 15 % | 3.6 % | tt, model 624.8 mV, transistors 648.2 mV |
+| Model bit errors at 30 mV, L off by 15 % (stretch) | 0 | 0 | tt, L -15 % from 0 V and +15 % from VDD, model |
 
 Our own rows, in the same run:
 
@@ -45,8 +45,10 @@ Our own rows, in the same run:
 | Time to tracking with a quiet input, ff at 85 C | at most 400 ns | 181 ns | ff_cold at 85 C |
 | Lock time from 0 V, typical corner, nominal L | at most 2 us | 1.035 us | tt |
 | Loop phase margin, typical corner, nominal L | at least 45 degrees | 81.5 degrees | tt |
+| Model eye height, typical corner, nominal L | at least 80 mV | 624.8 mV | tt, model |
+| Model control peak to peak over the PRBS7 and 31 ones, typical corner | at most 100 mV | 58.0 mV | tt, model |
 
-The start-up, time-to-tracking and phase-margin rows simulate the OTA as a schematic (the loop bench takes the front end from the extraction). The two typical rows carry the planted faults: an open OTA mirror reads a lock time of 2.82 us, the whole run, and RF-CF capacitors drawn ten times too large read 39.2 degrees.
+The start-up, time-to-tracking and phase-margin rows simulate the OTA as a schematic (the loop bench takes the front end from the extraction). The model rows come from the real-number model, whose parameters the same run takes from the block benches at tt. The typical rows carry the planted faults: an open OTA mirror reads a lock time of 2.82 us, the whole run, RF-CF capacitors drawn ten times too large read 39.2 degrees, and the OTA's tracking tail drawn at the boost device's width gives the model 161.9 mV of vctrl over the 31 ones.
 
 The drawn blocks are signed off on their own by `signoff run signoff/limiter.toml` and `signoff run signoff/gilbert.toml`, which `make check` runs first, on the same extraction at the four corners. Both are clean in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS. A swapped pair of fingers in the Gilbert cell's common-centroid row, planted as a fault, fails LVS.
 
@@ -56,13 +58,13 @@ The drawn blocks are signed off on their own by `signoff run signoff/limiter.tom
 | limiter | | lag of the output at 34 mV behind the output at 62 mV | at most 4.5 degrees | 4.16 degrees at ff_cold |
 | gilbert | 2537 um2 | averaged output with lo and rf 90 degrees apart, 2.016 GHz | within 4 mV | 0.64 mV at ss_cold |
 
-What is still open is listed in `signoff/pending`: the real-number model and its two rows, the model fault, the bit-error sweep, the second data rate and the datasheet, three budgets of our own (the limiter's limiting, and at the hot low-R crossings the limiter again and the varactor's tuning gain). The crossed corners are in `doc/notes/crossed-corners.md`. Every row held in the chain at the two hardest crossings, run again on revision 74d9d49; the least margin is the lock at ff, 1.62 V, 85 C with low R and C and L at -10 %, 1.934 us against 2 us.
+What is still open is listed in `signoff/pending`. Three budgets of our own are each out of reach after three recorded attempts: the limiter's limiting, and at the hot low-R crossings the limiter again and the varactor's tuning gain. Our own CPU aim for CI is also open, at 164.3 CPU-minutes against 150. The crossed corners are in `doc/notes/crossed-corners.md`. Every row held in the chain at the two hardest crossings, run again on revision 74d9d49; the least margin is the lock at ff, 1.62 V, 85 C with low R and C and L at -10 %, 1.934 us against 2 us.
 
-The control voltage of each corner run from 0 V through lock (the dashed line is the end of the preamble), and the slicer-input eye at tt with the nominal tank over the PRBS7, both from the sign-off run above and drawn by `make plots`:
+The control voltage of every corner run from 0 V and from VDD through lock (the dashed line is the end of the preamble), and the slicer-input eye at tt with the nominal tank over the PRBS7, both from the sign-off run above, drawn by `tcl/datasheet_plots.tcl` as `make plots` does:
 
-![vctrl from 0 V at every corner](doc/plots/vctrl_lock.png)
+![vctrl from 0 V and from VDD at every corner](doc/plots/vctrl_corners.png)
 
-![slicer-input eye at tt](doc/plots/eye_tt.png)
+![slicer-input eye at tt](doc/plots/eye_tt_lerr_0.png)
 
 The drawn limiter (three stages left to right, input MIMs and bias resistors on the left) and Gilbert cell (coupling and load MIMs around the two cells' common-centroid rows), drawn from `build/layout` by `layout/picture.py`:
 
@@ -70,20 +72,26 @@ The drawn limiter (three stages left to right, input MIMs and bias resistors on 
 
 ![Gilbert cell layout](doc/plots/layout_gilbert.png)
 
+## Datasheet and model
+
+`doc/datasheet.md` is the datasheet: pins, operating conditions, the electrical characteristics over the locked corners, the main curves, the sensitivity, the second data rate, crossed corners, mismatch and the layouts.
+
+`model/` holds a real-number model of the chain in SystemVerilog for Icarus, one module a block, in the phase domain. Its parameters come from the block benches at the same corner (`tcl/model_params.tcl`), and `model/README.md` gives its equations, a table of every parameter with the bench that sets it, and how it compares with the transistors at each corner. `make model-test`, part of `make test`, runs its self-checks: no unknown output after the reset of the stimulus and no wrong bit at tt, a dead loop that does not lock, a tone held for 24 bits that moves vctrl by the tracking slew, and centres far outside the varactor's range that park vctrl at each rail. On the model at tt with noise sized from `.noise`, `make ber` counted no errors in 100000 bits at any source level from 17 mV up, 1.8e-3 at 15 mV and one half at 10 mV, where the loop does not lock. At 400 Mb/s every 200 Mb/s row holds, on the transistors at tt and on the model at every corner; the eye shrinks by 12 to 13 % on the transistors, and the discriminator's time constant (about 0.71 ns) is what limits it.
+
 ## Condition of use: runs of one tone
 
 daufsk tolerates runs of up to 32 equal bits of either tone (160 ns at 200 Mb/s), which covers a PRBS31 payload. Longer runs of one tone need a line code. `make run-length` measured this at ff_cold, the corner with the fastest tracking slew and the lowest leave threshold, with L at -10 % and +10 %, on revision 74d9d49 with the limiter and the Gilbert cell extracted: a PRBS7, a 32-bit run and the PRBS7 after it kept vctrl within 82 to 89 mV with no bit errors, and runs of 56 bits still gave no errors but 124 to 131 mV. The note on the longest run of one tone has the table.
 
 ## Running it
 
-The simulator, Magic, Netgen, KLayout, the SKY130 kit under `PDK_ROOT` and the `signoff` command must be installed; `tclsh` with tcltest runs the measurements' tests. Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The simulator, Magic, Netgen, KLayout, the SKY130 kit under `PDK_ROOT` and the `signoff` command must be installed; `tclsh` with tcltest runs the measurements' tests, and Icarus Verilog (`iverilog`, `vvp`) runs the model. Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
     make chain    # the whole chain at typical with the nominal tank
     make check    # the Tcl tests, the layouts, then the sign-off of the limiter, the Gilbert cell and the chain
 
-A clean clone of revision dd429c6 beside the project, with an empty HOME and nothing else running on the 8-core machine, passed `.ci/run` in 22.1 minutes and 113.1 CPU-minutes (user plus system, from `/usr/bin/time`); at 74d9d49 it took 24.5 minutes and 124.9 CPU-minutes. Both are within our aim of 30 minutes and 150 CPU-minutes. At dbc0e2e it had taken 46.9 minutes and 244 CPU-minutes. The difference is the integration: the 14 chain transients of 2.82 us, the 40 offset samples and the loop's detector-gain transients now run the trapezoidal rule at a 20 ps step instead of gear at 10 ps, half the time points. A chain run alone at tt, with the limiter and the Gilbert cell extracted, takes about 5.6 minutes of CPU instead of 11 (the note on the chain's step).
+A clean clone of revision 674a6a4 beside the project, with an empty HOME and nothing else running on the 8-core machine, passed `.ci/run` in 29.97 minutes and 164.3 CPU-minutes (user plus system, from `/usr/bin/time`). That is within the specification's 30 minutes, but over our own aim of 150 CPU-minutes, which stands in `signoff/pending`. The model added a tenth chain transient, two sets of block benches at tt and a planted fault on the model. At cd85dc6, with the model's block benches run one after another, CI took 32.6 minutes and 151.5 CPU-minutes. At dd429c6, before the model, it took 22.1 minutes and 113.1 CPU-minutes. The note on CI with the model has the details. The chain, offset and loop transients run the trapezoidal rule at a 20 ps step, and a chain run alone at tt, with the limiter and the Gilbert cell extracted, takes about 5.6 minutes of CPU (the note on the chain's step).
 
-`make layout` draws both blocks into `build/layout` and extracts them for simulation. `make plots` needs gnuplot (Debian's gnuplot-nox) and redraws the pictures above from the last sign-off run. Block benches run with `make limiter`, `make varactor`, `make ota-range`, `make gilbert`, `make slicer` and `make bias`; `make crossings` runs them at the crossed corners, `make varactor-nqs` gives the varactor's lock points with the channel's non-quasi-static delay switched on as an estimate, and `make run-length` sweeps long runs of one tone. What they showed is kept in `doc/notes/`.
+`make layout` draws both blocks into `build/layout` and extracts them for simulation. `make plots` needs gnuplot (Debian's gnuplot-nox) and redraws the pictures here and in the datasheet from the last sign-off run, `make curves` and `make ber`. `make model` runs the model's own bench at tt (the model against a transistor chain), `make model-params` regenerates the model's test parameters, `make ber` sweeps bit errors against input level on the model, `make model-rate` runs the model at 400 Mb/s at every corner, `make chain-400` the transistors at 400 Mb/s at tt, and `make curves` the datasheet's block curves. Block benches run with `make limiter`, `make varactor`, `make ota-range`, `make gilbert`, `make slicer` and `make bias`; `make crossings` runs them at the crossed corners, `make varactor-nqs` gives the varactor's lock points with the channel's non-quasi-static delay switched on as an estimate, and `make run-length` sweeps long runs of one tone. What they showed is kept in `doc/notes/`.
 
 ## Files
 
@@ -91,11 +99,12 @@ A clean clone of revision dd429c6 beside the project, with an empty HOME and not
 |---|---|
 | `spice/` | one subcircuit a file: bias, discriminator, limiter, gilbert, ota, slicer, and the top level daufsk |
 | `layout/` | the Magic scripts that draw the limiter and the Gilbert cell from the kit's generators, the extraction script and the layout picture script |
-| `benches/` | ngspice decks, the chain's and the run-length sweep's Tcl post scripts, the loop's Tcl command bench, the NQS estimate and the crossed corners |
-| `tcl/` | the stimulus writer, the waveform reader, the measurements and the plot script |
+| `benches/` | ngspice decks, the chain's and the run-length sweep's Tcl post scripts, the Tcl command benches (loop, and the model's: model, model_params, model_run, model_ber) with their sub-decks, the NQS estimate and the crossed corners |
+| `model/` | the real-number model, its testbenches and its make targets |
+| `tcl/` | the stimulus writer, the waveform reader, the measurements, the model's parameters and runner, and the datasheet's table and plots |
 | `tests/` | tcltest files; `tests/cases/` holds their inputs and the generated FSK source |
 | `signoff/` | the sign-off configurations (the chain, and the limiter and Gilbert cell as drawn), the locked limits and the pending list |
-| `doc/` | the design review and the notes on each design failure |
+| `doc/` | the datasheet, the design review and the notes on each design failure |
 
 ## Top-level ports
 
