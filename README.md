@@ -89,7 +89,7 @@ The simulator, Magic, Netgen, KLayout, the SKY130 kit under `PDK_ROOT` and the `
     make chain    # the whole chain at typical with the nominal tank
     make check    # the Tcl tests, the layouts, then the sign-off of the limiter, the Gilbert cell and the chain
 
-A clean clone of revision 674a6a4 beside the project, with an empty HOME and nothing else running on the 8-core machine, passed `.ci/run` in 29.97 minutes and 164.3 CPU-minutes (user plus system, from `/usr/bin/time`). That is within the specification's 30 minutes, but over our own aim of 150 CPU-minutes, which stands in `signoff/pending`. The model added a tenth chain transient, two sets of block benches at tt and a planted fault on the model. At cd85dc6, with the model's block benches run one after another, CI took 32.6 minutes and 151.5 CPU-minutes. At dd429c6, before the model, it took 22.1 minutes and 113.1 CPU-minutes. The note on CI with the model has the details. The chain, offset and loop transients run the trapezoidal rule at a 20 ps step, and a chain run alone at tt, with the limiter and the Gilbert cell extracted, takes about 5.6 minutes of CPU (the note on the chain's step).
+A clean clone of revision 674a6a4 beside the project, with an empty HOME and nothing else running on the 8-core machine, passed `.ci/run` in 29.97 minutes and 164.3 CPU-minutes (user plus system, from `/usr/bin/time`). A second clean clone, of 22838c2, took 30.7 minutes and 162.8 CPU-minutes. The wall time sits at the edge of the specification's 30 minutes, and the CPU is over our own aim of 150 CPU-minutes, which stands in `signoff/pending`. The model added a tenth chain transient, two sets of block benches at tt and a planted fault on the model. At cd85dc6, with the model's block benches run one after another, CI took 32.6 minutes and 151.5 CPU-minutes. At dd429c6, before the model, it took 22.1 minutes and 113.1 CPU-minutes. The note on CI with the model has the details. The chain, offset and loop transients run the trapezoidal rule at a 20 ps step, and a chain run alone at tt, with the limiter and the Gilbert cell extracted, takes about 5.6 minutes of CPU (the note on the chain's step).
 
 `make layout` draws both blocks into `build/layout` and extracts them for simulation. `make plots` needs gnuplot (Debian's gnuplot-nox) and redraws the pictures here and in the datasheet from the last sign-off run, `make curves` and `make ber`. `make model` runs the model's own bench at tt (the model against a transistor chain), `make model-params` regenerates the model's test parameters, `make ber` sweeps bit errors against input level on the model, `make model-rate` runs the model at 400 Mb/s at every corner, `make chain-400` the transistors at 400 Mb/s at tt, and `make curves` the datasheet's block curves. Block benches run with `make limiter`, `make varactor`, `make ota-range`, `make gilbert`, `make slicer` and `make bias`; `make crossings` runs them at the crossed corners, `make varactor-nqs` gives the varactor's lock points with the channel's non-quasi-static delay switched on as an estimate, and `make run-length` sweeps long runs of one tone. What they showed is kept in `doc/notes/`.
 
