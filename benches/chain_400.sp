@@ -13,12 +13,14 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd})
 ibias vdd ibias_src 50u
 rbias ibias_src ibias 50
 
-xdut vdd 0 inp inn lp ln ibias vctrl dout daufsk
+xdut vdd 0 inp inn lp ln ibias en hold vctrl dout daufsk
+* en high and hold low from a kit tie cell
+xmodes 0 0 vdd vdd en hold sky130_fd_sc_hd__conb_1
 xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 
 * start from VDD, as in the 200 Mb/s chain
-vhold hold 0 pwl(0 {start_high > 0.5 ? 1 : 0} {ramp} {start_high > 0.5 ? 1 : 0} {ramp+1n} 0)
-shold vdd vctrl hold 0 startswitch
+vstart start 0 pwl(0 {start_high > 0.5 ? 1 : 0} {ramp} {start_high > 0.5 ? 1 : 0} {ramp+1n} 0)
+sstart vdd vctrl start 0 startswitch
 .model startswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 .include integration.inc
 

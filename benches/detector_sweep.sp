@@ -74,7 +74,9 @@ rbias ibias_src ibias 50
 * conduct into an unpowered rail.
 vcontrol vctrl 0 pwl(0 0 {ramp} {vlock})
 
-xdut vdd 0 inp inn lp ln ibias vctrl dout daufsk
+xdut vdd 0 inp inn lp ln ibias en hold vctrl dout daufsk
+* en high and hold low from a kit tie cell
+xmodes 0 0 vdd vdd en hold sky130_fd_sc_hd__conb_1
 xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 .include integration.inc
 .tran 10p {settle+13*dwell}

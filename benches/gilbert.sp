@@ -16,7 +16,9 @@ vss vss 0 0
 vddg vddg 0 {vdd}
 ib vdd ibr 50u
 rb ibr ib 50
-xb vdd vss ib nbias vcm1 vcmi vbl bias
+xb vdd vss ib en nbias vcm1 vcmi vbl vcas bias
+* en high and hold low from a kit tie cell
+xmodes vss vss vdd vdd en hold sky130_fd_sc_hd__conb_1
 
 * limiter A and B outputs, rf lagging lo by phase
 * Levels swing from VDD down 0.5 V and rsource is the limiter's load resistor.
@@ -40,7 +42,7 @@ rdn fn 0 37.5k
 cfn fn 0 0.3p
 
 * slicer and its load cell
-xs vdd vss outp outn dout nbias slicer
+xs vdd vss outp outn dout nbias en slicer
 xload dout vss vss vdd vdd dout_load sky130_fd_sc_hd__inv_1
 
 .save outp outn vddg#branch

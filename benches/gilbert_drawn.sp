@@ -17,7 +17,9 @@ vss vss 0 0
 vddg vddg 0 {vdd}
 ib vdd ibr 50u
 rb ibr ib 50
-xb vdd vss ib nbias vcm1 vcmi vbl bias
+xb vdd vss ib en nbias vcm1 vcmi vbl vcas bias
+* en high and hold low from a kit tie cell
+xmodes vss vss vdd vdd en hold sky130_fd_sc_hd__conb_1
 
 * limiter outputs, rf lagging lo by phase, through the last stage's load resistance
 vlop lops 0 pulse({locm-loamp} {locm+loamp} 0 {edge} {edge} {period/2-edge} {period})
@@ -32,8 +34,8 @@ rrfn rfns rfn {rsource}
 xg vddg vss lop lon rfp rfn outp outn nbias vbl gilbert
 
 * the chain's loads: the OTA's RF-CF inputs and the slicer with its load cell
-xo vdd vss outp outn vctrl nbias ota
-xs vdd vss outp outn dout nbias slicer
+xo vdd vss outp outn vctrl nbias en hold ota
+xs vdd vss outp outn dout nbias en slicer
 xload dout vss vss vdd vdd dout_load sky130_fd_sc_hd__inv_1
 
 .save outp outn

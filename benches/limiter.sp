@@ -9,9 +9,11 @@
 vdd vdd 0 {vdd}
 ib vdd ibr 50u
 rb ibr ib 50
-xb vdd 0 ib nbias vcm1 vcmi vbl bias
+xb vdd 0 ib en nbias vcm1 vcmi vbl vcas bias
+* en high and hold low from a kit tie cell
+xmodes 0 0 vdd vdd en hold sky130_fd_sc_hd__conb_1
 
-* one limiter a case, each on its own supply
+* one limiter a case, each on its own supply with its cascode gates (vcas) on it
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
 vdd3 vdd3 0 {vdd}
@@ -22,7 +24,7 @@ v1p s1p 0 dc 0 sin(0 {small/2} {flow} 0 0 0)
 v1n s1n 0 dc 0 sin(0 {small/2} {flow} 0 0 180)
 r1p s1p in1p {rsource}
 r1n s1n in1n {rsource}
-x1 vdd1 0 in1p in1n out1p out1n nbias vcmi limiter
+x1 vdd1 0 in1p in1n out1p out1n nbias vcmi vdd1 limiter
 c1p out1p 0 {cgate}
 c1n out1n 0 {cgate}
 
@@ -31,7 +33,7 @@ v2p s2p 0 dc 0 sin(0 {large/2} {flow} 0 0 0)
 v2n s2n 0 dc 0 sin(0 {large/2} {flow} 0 0 180)
 r2p s2p in2p {rsource}
 r2n s2n in2n {rsource}
-x2 vdd2 0 in2p in2n out2p out2n nbias vcmi limiter
+x2 vdd2 0 in2p in2n out2p out2n nbias vcmi vdd2 limiter
 c2p out2p 0 {cgate}
 c2n out2n 0 {cgate}
 
@@ -40,7 +42,7 @@ v3p s3p 0 dc 0 ac 0.5 sin(0 {small/2} {fhigh} 0 0 0)
 v3n s3n 0 dc 0 ac 0.5 180 sin(0 {small/2} {fhigh} 0 0 180)
 r3p s3p in3p {rsource}
 r3n s3n in3n {rsource}
-x3 vdd3 0 in3p in3n out3p out3n nbias vcmi limiter
+x3 vdd3 0 in3p in3n out3p out3n nbias vcmi vdd3 limiter
 c3p out3p 0 {cgate}
 c3n out3n 0 {cgate}
 
@@ -49,7 +51,7 @@ v4p s4p 0 dc 0 sin(0 {large/2} {fhigh} 0 0 0)
 v4n s4n 0 dc 0 sin(0 {large/2} {fhigh} 0 0 180)
 r4p s4p in4p {rsource}
 r4n s4n in4n {rsource}
-x4 vdd4 0 in4p in4n out4p out4n nbias vcmi limiter
+x4 vdd4 0 in4p in4n out4p out4n nbias vcmi vdd4 limiter
 c4p out4p 0 {cgate}
 c4n out4n 0 {cgate}
 

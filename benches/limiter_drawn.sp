@@ -9,9 +9,11 @@
 vdd vdd 0 {vdd}
 ib vdd ibr 50u
 rb ibr ib 50
-xb vdd 0 ib nbias vcm1 vcmi vbl bias
+xb vdd 0 ib en nbias vcm1 vcmi vbl vcas bias
+* en high and hold low from a kit tie cell
+xmodes 0 0 vdd vdd en hold sky130_fd_sc_hd__conb_1
 
-* one limiter a level, each on its own supply
+* one limiter a level, each on its own supply with its cascode gates (vcas) on it
 vdds vdds 0 {vdd}
 vddl vddl 0 {vdd}
 
@@ -20,7 +22,7 @@ vsp ssp 0 dc 0 sin(0 {small/2} {fhigh} 0 0 0)
 vsn ssn 0 dc 0 sin(0 {small/2} {fhigh} 0 0 180)
 rsp ssp insp {rsource}
 rsn ssn insn {rsource}
-xsmall vdds 0 insp insn outsp outsn nbias vcmi limiter
+xsmall vdds 0 insp insn outsp outsn nbias vcmi vdds limiter
 csp outsp 0 {cload}
 csn outsn 0 {cload}
 
@@ -29,7 +31,7 @@ vlp slp 0 dc 0 sin(0 {large/2} {fhigh} 0 0 0)
 vln sln 0 dc 0 sin(0 {large/2} {fhigh} 0 0 180)
 rlp slp inlp {rsource}
 rln sln inln {rsource}
-xlarge vddl 0 inlp inln outlp outln nbias vcmi limiter
+xlarge vddl 0 inlp inln outlp outln nbias vcmi vddl limiter
 clp outlp 0 {cload}
 cln outln 0 {cload}
 

@@ -8,15 +8,17 @@
 vdd vdd 0 {vdd}
 ib vdd ibr 50u
 rb ibr ib 50
-xb vdd 0 ib nbias vcm1 vcmi vbl bias
+xb vdd 0 ib en nbias vcm1 vcmi vbl vcas bias
+* en high and hold low from a kit tie cell
+xmodes 0 0 vdd vdd en hold sky130_fd_sc_hd__conb_1
 
-* one limiter a level, each on its own supply
+* one limiter a level, each on its own supply with its cascode gates (vcas) on it
 vdd1 vdd1 0 {vdd}
 v1p s1p 0 dc 0 sin(0 {level1/2} {freq} 0 0 0)
 v1n s1n 0 dc 0 sin(0 {level1/2} {freq} 0 0 180)
 r1p s1p in1p {rsource}
 r1n s1n in1n {rsource}
-x1 vdd1 0 in1p in1n outp_1 outn_1 nbias vcmi limiter
+x1 vdd1 0 in1p in1n outp_1 outn_1 nbias vcmi vdd1 limiter
 c1p outp_1 0 {cgate}
 c1n outn_1 0 {cgate}
 
@@ -25,7 +27,7 @@ v2p s2p 0 dc 0 sin(0 {level2/2} {freq} 0 0 0)
 v2n s2n 0 dc 0 sin(0 {level2/2} {freq} 0 0 180)
 r2p s2p in2p {rsource}
 r2n s2n in2n {rsource}
-x2 vdd2 0 in2p in2n outp_2 outn_2 nbias vcmi limiter
+x2 vdd2 0 in2p in2n outp_2 outn_2 nbias vcmi vdd2 limiter
 c2p outp_2 0 {cgate}
 c2n outn_2 0 {cgate}
 
@@ -34,7 +36,7 @@ v3p s3p 0 dc 0 sin(0 {level3/2} {freq} 0 0 0)
 v3n s3n 0 dc 0 sin(0 {level3/2} {freq} 0 0 180)
 r3p s3p in3p {rsource}
 r3n s3n in3n {rsource}
-x3 vdd3 0 in3p in3n outp_3 outn_3 nbias vcmi limiter
+x3 vdd3 0 in3p in3n outp_3 outn_3 nbias vcmi vdd3 limiter
 c3p outp_3 0 {cgate}
 c3n outn_3 0 {cgate}
 
@@ -43,7 +45,7 @@ v4p s4p 0 dc 0 sin(0 {level4/2} {freq} 0 0 0)
 v4n s4n 0 dc 0 sin(0 {level4/2} {freq} 0 0 180)
 r4p s4p in4p {rsource}
 r4n s4n in4n {rsource}
-x4 vdd4 0 in4p in4n outp_4 outn_4 nbias vcmi limiter
+x4 vdd4 0 in4p in4n outp_4 outn_4 nbias vcmi vdd4 limiter
 c4p outp_4 0 {cgate}
 c4n outn_4 0 {cgate}
 
@@ -52,7 +54,7 @@ v5p s5p 0 dc 0 sin(0 {level5/2} {freq} 0 0 0)
 v5n s5n 0 dc 0 sin(0 {level5/2} {freq} 0 0 180)
 r5p s5p in5p {rsource}
 r5n s5n in5n {rsource}
-x5 vdd5 0 in5p in5n outp_5 outn_5 nbias vcmi limiter
+x5 vdd5 0 in5p in5n outp_5 outn_5 nbias vcmi vdd5 limiter
 c5p outp_5 0 {cgate}
 c5n outn_5 0 {cgate}
 
@@ -61,7 +63,7 @@ v6p s6p 0 dc 0 sin(0 {level6/2} {freq} 0 0 0)
 v6n s6n 0 dc 0 sin(0 {level6/2} {freq} 0 0 180)
 r6p s6p in6p {rsource}
 r6n s6n in6n {rsource}
-x6 vdd6 0 in6p in6n outp_6 outn_6 nbias vcmi limiter
+x6 vdd6 0 in6p in6n outp_6 outn_6 nbias vcmi vdd6 limiter
 c6p outp_6 0 {cgate}
 c6n outn_6 0 {cgate}
 
@@ -70,7 +72,7 @@ v7p s7p 0 dc 0 sin(0 {level7/2} {freq} 0 0 0)
 v7n s7n 0 dc 0 sin(0 {level7/2} {freq} 0 0 180)
 r7p s7p in7p {rsource}
 r7n s7n in7n {rsource}
-x7 vdd7 0 in7p in7n outp_7 outn_7 nbias vcmi limiter
+x7 vdd7 0 in7p in7n outp_7 outn_7 nbias vcmi vdd7 limiter
 c7p outp_7 0 {cgate}
 c7n outn_7 0 {cgate}
 
@@ -79,7 +81,7 @@ v8p s8p 0 dc 0 sin(0 {level8/2} {freq} 0 0 0)
 v8n s8n 0 dc 0 sin(0 {level8/2} {freq} 0 0 180)
 r8p s8p in8p {rsource}
 r8n s8n in8n {rsource}
-x8 vdd8 0 in8p in8n outp_8 outn_8 nbias vcmi limiter
+x8 vdd8 0 in8p in8n outp_8 outn_8 nbias vcmi vdd8 limiter
 c8p outp_8 0 {cgate}
 c8n outn_8 0 {cgate}
 

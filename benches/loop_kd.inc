@@ -3,15 +3,17 @@
 vdd vdd 0 {vdd}
 ibias vdd ibias_src 50u
 rbias ibias_src ibias 50
-xbias vdd 0 ibias nbias vcm1 vcmi vbl bias
+xbias vdd 0 ibias en nbias vcm1 vcmi vbl vcas bias
+* en high and hold low from a kit tie cell
+xmodes 0 0 vdd vdd en hold sky130_fd_sc_hd__conb_1
 .include fsk_source.inc
 .include tank.inc
 xdisc inp inn lp ln vctrl vcm1 0 discriminator
-xlima vdd 0 inp inn lop lon nbias vcmi limiter
-xlimb vdd 0 lp ln rfp rfn nbias vcmi limiter
+xlima vdd 0 inp inn lop lon nbias vcmi vcas limiter
+xlimb vdd 0 lp ln rfp rfn nbias vcmi vcas limiter
 xgilbert vdd 0 lop lon rfp rfn detn detp nbias vbl gilbert
-xota vdd 0 detp detn vctrl nbias ota
-xslicer vdd 0 detn detp dout nbias slicer
+xota vdd 0 detp detn vctrl nbias en hold ota
+xslicer vdd 0 detn detp dout nbias en slicer
 xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 vcontrol vctrl 0 {vhold}
 .save v(detp) v(detn)

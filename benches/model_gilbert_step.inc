@@ -11,7 +11,9 @@ vdd vdd 0 {vdd}
 vddg vddg 0 {vdd}
 ib vdd ibr 50u
 rb ibr ib 50
-xb vdd 0 ib nbias vcm1 vcmi vbl bias
+xb vdd 0 ib en nbias vcm1 vcmi vbl vcas bias
+* en high and hold low from a kit tie cell
+xmodes 0 0 vdd vdd en hold sky130_fd_sc_hd__conb_1
 
 * limited drives as sharpened sines, rf lagging lo by v(lag) degrees
 vlag lag 0 pwl(0 60 {tstep} 60 {tstep+10p} 120)
@@ -33,7 +35,7 @@ cfp fp 0 0.3p
 rfn outn fn 12.5k
 rdn fn 0 37.5k
 cfn fn 0 0.3p
-xs vdd 0 outp outn dout nbias slicer
+xs vdd 0 outp outn dout nbias en slicer
 xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 
 .save outp outn

@@ -6,7 +6,9 @@
 vdd vdd 0 {vdd}
 ib vdd ibr 50u
 rb ibr ib 50
-xb vdd 0 ib nbias vcm1 vcmi vbl bias
+xb vdd 0 ib en nbias vcm1 vcmi vbl vcas bias
+* en high and hold low from a kit tie cell
+xmodes 0 0 vdd vdd en hold sky130_fd_sc_hd__conb_1
 
 * detector source, 700 ohm a side at the Gilbert common mode, 0.1 V step for the averages
 vcm cm 0 {vcm}
@@ -17,7 +19,7 @@ rp sp detp 700
 rn sn detn 700
 
 * output held, tail step forced
-xota vdd 0 detp detn vctrl nbias ota
+xota vdd 0 detp detn vctrl nbias en hold ota
 vout vctrl 0 dc {vhold} ac 1
 vstep xota.acquire 0 0
 

@@ -4,13 +4,15 @@
 vdd vdd 0 {vdd}
 ib vdd ibr 50u
 rb ibr ib 50
-xb vdd 0 ib nbias vcm1 vcmi vbl bias
+xb vdd 0 ib en nbias vcm1 vcmi vbl vcas bias
+* en high and hold low from a kit tie cell
+xmodes 0 0 vdd vdd en hold sky130_fd_sc_hd__conb_1
 
 vcm cm 0 {cm}
 vdiff diff 0 0
 ep inp cm diff 0 0.5
 en cm inn diff 0 0.5
-xs vdd 0 inp inn dout nbias slicer
+xs vdd 0 inp inn dout nbias en slicer
 xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 
 .control

@@ -20,7 +20,9 @@ vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 ibias vddb ibias_src 50u
 rbias ibias_src ibias 50
-xbias vddb 0 ibias nbias vcm1 vcmi vbl bias
+xbias vddb 0 ibias en nbias vcm1 vcmi vbl vcas bias
+* en high and hold low from a kit tie cell
+xmodes 0 0 vddb vddb en hold sky130_fd_sc_hd__conb_1
 
 * tank centre 20 MHz low, then 20 MHz high. The detector is linear over
 * +-20 MHz, so the response at 2.016 GHz is the mean of the two. Each half
@@ -45,8 +47,8 @@ rrfp rfp_source rfp {rsource}
 rrfn rfn_source rfn {rsource}
 
 xgilbert vdd 0 lop lon rfp rfn detn detp nbias vbl gilbert
-xota vdd 0 detp detn vctrl nbias ota
-xslicer vdd 0 detn detp dout nbias slicer
+xota vdd 0 detp detn vctrl nbias en hold ota
+xslicer vdd 0 detn detp dout nbias en slicer
 xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 
 * control held near its lock level; the OTA current flows into vhold

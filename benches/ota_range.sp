@@ -13,7 +13,9 @@ vdda vdda 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vddg vddg 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 ib vdd ibr 50u
 rb ibr ib 50
-xb vdd 0 ib nbias vcm1 vcmi vbl bias
+xb vdd 0 ib en nbias vcm1 vcmi vbl vcas bias
+* en high and hold low from a kit tie cell
+xmodes 0 0 vdd vdd en hold sky130_fd_sc_hd__conb_1
 
 * detector source, 700 ohm a side at the Gilbert common mode
 bcm cm 0 v=max(v(vdd)-0.35, 0)
@@ -27,7 +29,7 @@ rp sp detp 700
 rn sn detn 700
 
 * OTA under test, 1 pF of varactor and well on vctrl
-xota vdda 0 detp detn vctrl nbias ota
+xota vdda 0 detp detn vctrl nbias en hold ota
 cvaractor vctrl 0 1p
 
 * second OTA with its output held, for the transconductance
@@ -41,7 +43,7 @@ egp gsp cm gdiff 0 0.5
 egn cm gsn gdiff 0 0.5
 rgp gsp gdetp 700
 rgn gsn gdetn 700
-xgm vddg 0 gdetp gdetn gout nbias ota
+xgm vddg 0 gdetp gdetn gout nbias en hold ota
 vout gout 0 dc {vhold} pwl(0 0 {ramp} {vhold})
 
 .save v(vdd) v(vctrl) i(vdda) i(vout) v(hdiff)

@@ -22,7 +22,9 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd})
 ibias vdd ibias_src 50u
 rbias ibias_src ibias 50
 
-xdut vdd 0 inp inn lp ln ibias vctrl dout daufsk
+xdut vdd 0 inp inn lp ln ibias en hold vctrl dout daufsk
+* en high and hold low from a kit tie cell
+xmodes 0 0 vdd vdd en hold sky130_fd_sc_hd__conb_1
 xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 
 .include integration.inc

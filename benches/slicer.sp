@@ -14,7 +14,9 @@ vss vss 0 0
 vdds vdds 0 {vdd}
 ib vdd ibr 50u
 rb ibr ib 50
-xb vdd vss ib nbias vcm1 vcmi vbl bias
+xb vdd vss ib en nbias vcm1 vcmi vbl vcas bias
+* en high and hold low from a kit tie cell
+xmodes vss vss vdd vdd en hold sky130_fd_sc_hd__conb_1
 
 * data 001110001010110100 (10 edges) with 100 ps edges, optional double-frequency ripple
 vinp inps 0 pwl(0 {cm-amp/2} 10n {cm-amp/2} 10.1n {cm+amp/2} 25n {cm+amp/2}
@@ -32,7 +34,7 @@ vrn inns innr sin(0 {-ripple/4} 4.032e9)
 rinp inpr inp {rsource}
 rinn innr inn {rsource}
 
-xs vdds vss inp inn dout nbias slicer
+xs vdds vss inp inn dout nbias en slicer
 xload dout vss vss vdd vdd dout_load sky130_fd_sc_hd__inv_1
 
 .save vdd inps inns dout vdds#branch

@@ -12,7 +12,9 @@
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 ib vdd ibr pwl(0 {50u*(1-bias_ramp)} {ramp} 50u)
 rb ibr ib 50
-xb vdd 0 ib nbias vcm1 vcmi vbl bias
+xb vdd 0 ib en nbias vcm1 vcmi vbl vcas bias
+* en high and hold low from a kit tie cell
+xmodes 0 0 vdd vdd en hold sky130_fd_sc_hd__conb_1
 
 * detector outputs at the Gilbert common mode, which follows the supply
 * 100 mV lies between the near and far thresholds, so a start in tracking would stay there.
@@ -21,13 +23,13 @@ bdetunedp sp 0 v=v(cm)*(1+{offset}/2/({vdd}-0.35))
 bdetunedn sn 0 v=v(cm)*(1-{offset}/2/({vdd}-0.35))
 rp sp detp 700
 rn sn detn 700
-xdetuned vdd 0 detp detn vctrl nbias ota
+xdetuned vdd 0 detp detn vctrl nbias en hold ota
 cvaractor vctrl 0 1p
 
 * quiet detector, for the release of the hold and the time to tracking
 rqp cm quietp 700
 rqn cm quietn 700
-xquiet vdd 0 quietp quietn quietctrl nbias ota
+xquiet vdd 0 quietp quietn quietctrl nbias en hold ota
 cquietvaractor quietctrl 0 1p
 
 .tran 1n {tstop}

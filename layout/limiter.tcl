@@ -229,7 +229,7 @@ proc stage {n centre out_a_x out_b_x in_a_x in_b_x load_length} {
     rect m1 [expr {$centre - 4.21}] [expr {$c0 + 5.6}] [expr {$centre + 4.69}] [expr {$c0 + 5.93}]
     rect m1 [expr {$centre - 4.69}] [expr {$c0 + 0.05}] [expr {$centre + 4.21}] [expr {$c0 + 0.28}]
     rect m1 [expr {$centre - 0.1}] [expr {$c0 + 0.05}] [expr {$centre + 0.1}] [expr {$c0 + 5.93}]
-    rect m1 [expr {$centre - 0.15}] [expr {$c0 + 5.6}] [expr {$centre + 0.15}] [expr {$load_y + 6.6}]
+    via1 [expr {$centre - 0.3}] [expr {$c0 + 5.63}] [expr {$centre + 0.3}] [expr {$c0 + 5.9}] 0.03 0
     foreach x0 [list $a1 $a2] {
         strap_vias $x0 {0 2 4} $cascode_straps mid_a $c0
         strap_vias $x0 {1 3} $cascode_straps out_a $c0
@@ -243,13 +243,16 @@ proc stage {n centre out_a_x out_b_x in_a_x in_b_x load_length} {
     strap_wire $b1 [expr {$out_b_x + 0.5}] $cascode_straps out_b $c0
     strap_wire $a1 [expr {$out_a_x + 0.5}] $cascode_straps out_a $c0
 
-    # loads side by side, so a gradient moves both outputs alike; the
-    # cascode gate link runs up between them
+    # loads side by side, so a gradient moves both outputs alike
     set r0 $load_y
     device r${n}1 sky130_fd_pr__res_high_po_2p85 [expr {$centre - 3.2}] $r0 \
         w 2.85 l $load_length guard 0 full_metal 1
     device r${n}2 sky130_fd_pr__res_high_po_2p85 [expr {$centre + 0.35}] $r0 \
         w 2.85 l $load_length guard 0 full_metal 1
+
+    # The cascode gate link still runs up between the loads, where it shields
+    # one from the other, and stops short of their vdd strap.
+    rect m1 [expr {$centre - 0.15}] [expr {$c0 + 5.6}] [expr {$centre + 0.15}] [expr {$r0 + $load_length + 1.75}]
     rect m1 [expr {$centre - 3.18}] [expr {$r0 + $load_length + 2.055}] [expr {$centre + 3.18}] [expr {$r0 + 6.6}]
 
     # load bottoms down to the cascode drains
@@ -346,6 +349,12 @@ foreach {x1 y1 x2 y2} [list -1 -4.5 [expr {$ring_right + 1}] -3.5 \
     substrate_tap $x1 $y1 $x2 $y2
 }
 
+# cascode gate line over the gate bars, out to the right edge over the guard ring
+set vcas_bottom [expr {$cascode_y + 5.6}]
+set vcas_top [expr {$cascode_y + 5.93}]
+set vcas_right [expr {$ring_right + 1}]
+rect m2 [expr {$first - 0.33}] $vcas_bottom $vcas_right $vcas_top
+
 # ports, in the schematic's order
 port_label vdd m1 [expr {$first - 2}] [expr {$load_y + 8}] [expr {$first + 2}] [expr {$load_y + 9}] 1
 port_label vss m1 20 -3 24 -1 2
@@ -355,6 +364,7 @@ port_label outp m3 $outp_x $out_b_bottom [expr {$outp_x + 0.5}] $out_b_top 5
 port_label outn m3 $outn_x $out_a_bottom [expr {$outn_x + 0.5}] $out_a_top 6
 port_label nbias m3 $nbias_x 0.6 [expr {$nbias_x + 0.5}] 1.6 7
 port_label vcmi m1 1.05 18.2 1.3 19.6 8
+port_label vcas m2 [expr {$vcas_right - 1}] $vcas_bottom $vcas_right $vcas_top 9
 
 # Benches probe the gate and stage nodes by their schematic names, and
 # the extraction keeps a name only where the top cell labels the net.

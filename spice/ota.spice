@@ -1,29 +1,56 @@
-* centering OTA: RF-CF, five-transistor OTA, coarse detector, filter capacitor
-.subckt ota vdd vss detp detn vctrl nbias
+* centering OTA: RF-CF, five-transistor OTA, coarse detector, filter capacitor and its switch
+.subckt ota vdd vss detp detn vctrl nbias en hold
 
 * RF-CF dividers
 XR1 detp filterp vss sky130_fd_pr__res_high_po W=1.41 L=63.83 $ 15 over 45 kohm, ratio 0.74
-XR2 filterp vss vss sky130_fd_pr__res_high_po W=1.41 L=193.89
+XR2 filterp bottomp vss sky130_fd_pr__res_high_po W=1.41 L=193.89
 XC1 filterp vss sky130_fd_pr__cap_mim_m3_1 W=12.3 L=12.3 $ 10 ns together with the pair's gates
 XR3 detn filtern vss sky130_fd_pr__res_high_po W=1.41 L=63.83
-XR4 filtern vss vss sky130_fd_pr__res_high_po W=1.41 L=193.89
+XR4 filtern bottomn vss sky130_fd_pr__res_high_po W=1.41 L=193.89
+* Open in power-down, where both detector outputs sit at vdd and each divider
+* would draw 30 uA through the Gilbert loads. Some 200 ohm against 45 kohm, and
+* drawn as two devices so that the offset bench sees their mismatch.
+XM92 bottomp en vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM93 bottomn en vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC2 filtern vss sky130_fd_pr__cap_mim_m3_1 W=12.3 L=12.3
 CWfilterp filterp vss 20f $ estimated wire
 CWfiltern filtern vss 20f $ estimated wire
 
 * input pair and mirror
 XM1 mirror filterp tail vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ L=4 for gain, DIBL holds L=1 near 100
-XM2 vctrl filtern tail vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XM2 drive filtern tail vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ lvt keeps XM1 out of triode at ss_cold
-XM4 vctrl mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM4 drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM94 mirror en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror off in power-down
+CWdrive drive vss 10f $ estimated wire
 
 * two-step tail
 * Widths follow the measured current. Below about 2 um a device loses some 0.4 um of width,
 * so 5 uA/um would give only 4.6 and 16 uA.
-XM5 tail nbias vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6 uA, tracking
+XM95 tail en sink vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ both steps off in power-down
+XM5 sink nbias vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6 uA, tracking
 XM6 boost nbias vss vss sky130_fd_pr__nfet_01v8 W=4.1 L=0.5 nf=1 ad=1.189 as=1.189 pd=8.78 ps=8.78 $ 18 uA more while acquiring
-XM7 tail acquire boost vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7 sink acquire boost vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CWacquire acquire vss 10f $ estimated wire
+
+* filter capacitor switch
+* Standard-threshold devices at L=0.5 leak pA when open, even at ff and 85 C,
+* where an lvt pfet would leak microamps into vctrl. At ss_cold both devices are
+* near threshold with vctrl at the lock points, so they are wider than the 24 uA
+* alone asks. The OTA is a current source, and the drop across the gate costs
+* only output swing while it slews.
+XM96 drive close vctrl vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM97 drive closeb vctrl vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* switch closed with en at 1 and hold at 0
+XM80 released hold vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM81 released hold vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM82 closeb en stack vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM83 stack released vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM84 closeb en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM85 closeb released vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM86 close closeb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM87 close closeb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * filter capacitor, 19 pF, the varactor adds about 1 pF
 XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=68.8 L=68.8
@@ -59,25 +86,39 @@ XM102 nearp averagep sourcenearp vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.3
 XR10 sourcenearp tailnearp vss sky130_fd_pr__res_high_po W=0.35 L=6.8 $ 40 mV at the detector
 XM103 loadnearp loadnearp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM104 nearp loadnearp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM105 tailnearp nbias vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM105 tailnearpswitch nbias vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM108 tailnearp en tailnearpswitch vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM201 loadnearn averagep tailnearn vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM202 nearn averagen sourcenearn vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR20 sourcenearn tailnearn vss sky130_fd_pr__res_high_po W=0.35 L=6.8
 XM203 loadnearn loadnearn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM204 nearn loadnearn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM205 tailnearn nbias vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM205 tailnearnswitch nbias vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM208 tailnearn en tailnearnswitch vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM301 loadfarp averagen tailfarp vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM302 farp averagep sourcefarp vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR30 sourcefarp tailfarp vss sky130_fd_pr__res_high_po W=0.35 L=11.5 $ 190 mV, well above the tracking average of 31 equal bits
 XM303 loadfarp loadfarp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM304 farp loadfarp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM305 tailfarp nbias vss vss sky130_fd_pr__nfet_01v8 W=4.4 L=0.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 20 uA, wide for a tight threshold
+XM305 tailfarpswitch nbias vss vss sky130_fd_pr__nfet_01v8 W=4.4 L=0.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 20 uA, wide for a tight threshold
+XM308 tailfarp en tailfarpswitch vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM401 loadfarn averagep tailfarn vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM402 farn averagen sourcefarn vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR40 sourcefarn tailfarn vss sky130_fd_pr__res_high_po W=0.35 L=11.5
 XM403 loadfarn loadfarn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM404 farn loadfarn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM405 tailfarn nbias vss vss sky130_fd_pr__nfet_01v8 W=4.4 L=0.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XM405 tailfarnswitch nbias vss vss sky130_fd_pr__nfet_01v8 W=4.4 L=0.5 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XM408 tailfarn en tailfarnswitch vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* comparator outputs inside the window in power-down
+* With the detector at vdd both inputs of each comparator are on, so an output
+* pulled low would draw the mirror's current through its pair and source resistor.
+* Pulled high, every node of the comparator sits at vdd. The start-up hold still
+* holds the timer in acquisition.
+XM109 nearp en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM209 nearn en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM309 farp en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM409 farn en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * full-swing comparator outputs
 * The comparator outputs stop 0.16 to 0.2 V short of vdd, which reads as half on to a
@@ -96,7 +137,9 @@ XM407 belowfar farn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436
 * out-sink a 6 uA pfet before waiting falls. Until then the timer is held at vss.
 XM501 waiting averagep replicatail vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM502 waiting averagen replicatail vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM503 replicatail nbias vss vss sky130_fd_pr__nfet_01v8 W=2.8 L=0.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 12 uA
+XM503 replicaswitch nbias vss vss sky130_fd_pr__nfet_01v8 W=2.8 L=0.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 12 uA
+XM509 replicatail en replicaswitch vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM510 waiting en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold in power-down, so a wake starts acquiring
 XM504 waiting chargebias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6 uA
 XM505 ready waiting vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM506 ready waiting vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -108,7 +151,9 @@ XM508 starting ready vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.243
 * acquiring it charges at 6 uA only inside the near window and is reset to vss outside
 * it, so tracking follows 200 ns inside the window. Tracking holds it at vdd until a far
 * comparator trips.
-XM50 chargebias nbias vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6 uA
+XM50 chargeswitch nbias vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6 uA
+XM71 chargebias en chargeswitch vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM72 chargebias en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ timer and hold pfets off in power-down
 XM51 chargebias chargebias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM52 charge chargebias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM53 inside abovenear charge vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
