@@ -131,3 +131,22 @@ plots: layout
 	tclsh tcl/datasheet_plots.tcl doc/plots build/curves/limiter build/curves/detector build/curves/varactor \
 	  $(wildcard build/ber/spec/model_ber/*) $(wildcard $(RUNS)/*_lerr_*)
 	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; done
+
+# modes: warm start and hold on the transistors
+.PHONY: wake hold-chain
+
+# warm start at every locked corner, both tank ends and both offsets from the
+# chain's lock point, two runs at a time, recorded in doc/notes
+wake: tests/cases/wake_packet.inc tests/cases/chain_lock_points.csv
+	$(SIGNOFF) sim $(CONFIG) wake -j 2 --corner tt,ss_cold,ss_hot,ff_cold \
+	  --at lerr=-0.1,0.1 --at offset=-0.05,0.05 --out build/wake
+
+tests/cases/wake_packet.inc: tcl/stimulus.tcl tcl/pattern.tcl
+	tclsh tcl/stimulus.tcl --wake $@
+
+# the chain with hold at 1 after the preamble, typical corner, nominal tank
+hold-chain: tests/cases/hold_packet.inc
+	$(SIGNOFF) sim $(CONFIG) hold_chain --corner tt --at lerr=0 --out build/hold-chain
+
+tests/cases/hold_packet.inc: tcl/stimulus.tcl tcl/pattern.tcl
+	tclsh tcl/stimulus.tcl --hold $@

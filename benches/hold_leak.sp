@@ -45,7 +45,7 @@ vgrip grip 0 pwl(0 1 1.2u 1 1.2001u 0)
 sgrip level quiet_vctrl grip 0 gripswitch
 .model gripswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-.tran 0.1n 2u
+.tran 1n 2u
 .save v(quiet_vctrl) i(vhigh) i(vlow) v(hold) v(xhigh.drive) v(xlow.drive)
 
 .control

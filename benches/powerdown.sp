@@ -29,7 +29,7 @@ vgrip grip 0 pwl(0 1 1.2u 1 1.2001u 0)
 sgrip level vctrl grip 0 gripswitch
 .model gripswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-.tran 0.1n 2.8u
+.tran 1n 2.8u
 .save v(vdd) i(vdd) i(vlevel) v(vctrl) v(dout) v(en) v(xdut.detp) v(xdut.detn)
 
 .control

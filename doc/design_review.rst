@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading it against the specification, the kit's model cards and a behavioural model of the loop. A second reading of the plan added cases S1 to S3. Findings met while building the first circuits are listed as B rows. The first whole chain was then reviewed by reading its netlists and waveforms and by running its own benches with other starts, stimuli and corners, which gave the P rows. The real-number model was checked against the transistor chain at every locked corner and its parameter benches against the block benches, which gave the M rows. Each row names the check that now covers it. Where a check still fails, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading it against the specification, the kit's model cards and a behavioural model of the loop. A second reading of the plan added cases S1 to S3. Findings met while building the first circuits are listed as B rows. The first whole chain was then reviewed by reading its netlists and waveforms and by running its own benches with other starts, stimuli and corners, which gave the P rows. The real-number model was checked against the transistor chain at every locked corner and its parameter benches against the block benches, which gave the M rows. Power-down and hold were reviewed before they were built, by reading and by small decks at tt, ss_cold and ff at 85 C, which gave D1 to D5, and building them gave D6 to D10. Each row names the check that now covers it. Where a check still fails, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - An OTA mirror of pfet_01v8 needs about 1.15 V of Vsg at ss_cold, which puts both input devices in triode. The loop gain falls to about 0.03 and vctrl parks near 0.47 V.
      - high
      - The mirror is pfet_01v8_lvt and the RF-CF divider (0.75) lowers the OTA input. The slicer mirror is lvt as well.
-     - ``make ota-range``; chain ``lock_time``; ``loop_phase_margin``; the planted fault ``ota_mirror_open`` on ``lock_time_typical``
+     - ``make ota-range``; chain ``lock_time``; ``loop_phase_margin``; the planted fault ``ota_mirror_open`` on ``ota_reach_typical``
    * - R3
      - One OTA slew cannot meet both lock time and ripple over the MIM spread: lock from 1.4 V of travel needs at least 0.9 V/us, ripple needs at most 1.0 V/us.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - A loop that never centres still passes every chain row, because the triangular detector keeps the eye open up to about 150 MHz of centre error.
      - high
      - The lock condition includes the detector average. The chain also prints ``det_avg_mv`` and ``vctrl_lock_v``.
-     - chain ``lock_time``; the planted fault ``ota_mirror_open`` on ``lock_time_typical``
+     - chain ``lock_time``; the planted fault ``ota_mirror_open`` on ``ota_reach_typical``
    * - R7
      - The limiters were budgeted from 45 mV, but V2 at 1.75 GHz with L at -10 % is only about 34 mV. Unequal tone amplitudes at V2 then shift the detector average by about 40 mV.
      - medium
@@ -182,3 +182,53 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - medium
      - The eye stays a row on the model, and the planted fault draws the OTA's tracking tail at the boost's width, which the model's long-run ripple at tt catches (161.9 mV against 100 mV; ``doc/notes/model-fault.md``).
      - fault ``ota_tracking_tail_wide`` on ``model_ripple_long_run_typical``
+   * - D1
+     - With the tails off, both Gilbert outputs rise to vdd and each RF-CF divider (700 ohm load, 15 kohm, 45 kohm) draws from vdd to vss, 59 uA at tt and about 64 uA at ff, 1.98 V, 85 C, against the 1 uA power-down target.
+     - high
+     - Switches at the bottom of both RF-CF dividers, drawn as two devices of 2 um so that the mismatch run sees them, and at both ends of the vcm1 divider (D8).
+     - ``powerdown_current`` at every corner and ``powerdown_current_hot``; ``centre_error``, whose OTA carries the switches
+   * - D2
+     - Pulling nbias to vss in power-down leaves the tails at 26 % after 300 ns and within 10 % only after about 0.68 us, through the gate line's 18 kohm and some 8 pF.
+     - high
+     - The master diode stays on, so nbias keeps its charge. The pairs are turned off at their gate bias (vcmi and vbl to vss, and the limiter cascodes, D6) and the small tails, the pfet reference leg and the slicer tails by series switches.
+     - powerdown ``recover_ns`` (tails back 30 to 80 ns after en); the wake rows
+   * - D3
+     - A switch sized for a few hundred ohms needs an lvt pfet, which leaks 2.18 uA into vctrl when open at ff, 1.98 V, 85 C. A standard-threshold pair at L=0.15 still leaks 96 nA.
+     - high
+     - A transmission gate of standard-threshold devices at L=0.5, with no lvt device on vctrl. It is 16 um of pfet and 6 um of nfet (D9). The varactor's well diode is not in the library that signoff loads, and the kit's card makes it negligible, which the datasheet gives as an estimate.
+     - ``powerdown_leakage``, ``hold_leakage`` and their hot rows; ``powerdown_step``, ``hold_step``; the planted fault ``hold_not_inverted`` on ``hold_leakage``
+   * - D4
+     - With the tails off, both detector outputs sit at vdd and vctrl is still, so the chain's lock condition already holds when en rises, and a bias that never comes back reads a lock near 0 us.
+     - medium
+     - The wake's lock search starts only once the slicer-input swing is back above 80 mV.
+     - ``tests/measure.test`` wake cases; the wake rows
+   * - D5
+     - A wake bench that first locks from a rail, sleeps and wakes is about 5.2 us at the 20 ps step, some 10 CPU-minutes alone, with CI already near 160 CPU-minutes.
+     - medium
+     - The wake bench starts with en low and vctrl held 50 mV off the chain's lock point through the start switch, 2.2 us in all. The open-mirror fault moved from a chain run to ``ota_reach_typical``, one short ota_range run.
+     - CI time and CPU in the README
+   * - D6
+     - The limiter's stages 2 and 3 are DC-coupled. With vcmi at vss only stage 1 turns off, its outputs rise to vdd, and the pairs of stages 2 and 3 are fully on: 2.63 mA a limiter at tt with en at 0.
+     - high
+     - The cascode gates of all three stages leave vdd for a port of their own, vcas, which the bias block drives to vdd through a pfet with a 1.8 pF MIM, and to vss in power-down. The limiter is redrawn and signed off again with unchanged figures (``doc/notes/limiter-power-down.md``).
+     - ``signoff/limiter.toml``; ``powerdown_current``
+   * - D7
+     - Pulling the coarse detector's comparator outputs low in power-down, their outside state, drew 197 uA at tt, because with the detector at vdd both inputs of each comparator are on and carry the mirror's current into the held output.
+     - high
+     - The outputs are pulled high, inside the window, where no comparator node conducts. The start-up hold is held at vdd, which keeps the timer in acquisition (``doc/notes/modes-comparator-outputs.md``).
+     - ``powerdown_current``; ``startup_acquiring``; the wake rows
+   * - D8
+     - With a switch at the bottom of the vcm1 divider alone, vcm1 rises to vdd with a time constant of about 0.3 us in power-down. C1 and the varactor carried that ramp into vctrl, which read 47 nA at tt and 72 nA at ss_hot on the power-down bench.
+     - medium
+     - Switches at both ends, so vcm1 keeps its level through a power-down (``doc/notes/modes-vcm1-divider.md``).
+     - ``powerdown_leakage``; ``powerdown_current``
+   * - D9
+     - At ss_cold both devices of a 3 um and 1 um switch sit near threshold with vctrl at the lock points. 24 uA needs 0.57 V across the switch at 1.1 V, which takes the OTA's input device out of saturation.
+     - medium
+     - 16 um of pfet and 6 um of nfet. The OTA is a current source, so the drop costs only swing while it slews, and the open leakage stays at pA (``doc/notes/modes-filter-switch.md``).
+     - ``loop_phase_margin``; ota_range ``vctrl_low`` and ``vctrl_high``; chain ``lock_time`` at ss_cold
+   * - D10
+     - The chain decks named their start switch's control ``hold``, and the loop's OTA deck the node behind its 1 MH inductor, so both landed on the new hold port. The loop bench read the OTA's response at -130 dB and found no crossover.
+     - medium
+     - Renamed ``start`` and ``anchor``. Every bench drives en and hold from a kit tie cell or buffer (``doc/notes/modes-bench-net-names.md``).
+     - ``loop_phase_margin``; chain rows from VDD

@@ -140,6 +140,18 @@ XM502 waiting averagen replicatail vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0
 XM503 replicaswitch nbias vss vss sky130_fd_pr__nfet_01v8 W=2.8 L=0.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 12 uA
 XM509 replicatail en replicaswitch vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM510 waiting en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold in power-down, so a wake starts acquiring
+XM511 waiting awake vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wake hold
+* After en rises the averages still sit near vdd, so the replica has headroom at
+* once and the timer would count its 200 ns while the detector is dead and then
+* through its wake transient. An RC on en keeps the hold for some 150 ns more.
+XR9 en enslow vss sky130_fd_pr__res_high_po W=0.35 L=82 $ about 75 kohm
+XC8 enslow vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF
+XM512 asleep enslow vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM513 asleep enslow vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM514 awake asleep vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM515 awake asleep vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM504 waiting chargebias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6 uA
 XM505 ready waiting vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM506 ready waiting vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -350,3 +350,112 @@ proc measure::longest_passing {results} {
     }
     return $longest
 }
+
+# Earliest sample time, from from + window on, at which the peak to peak over
+# the window just before it exceeds limit; {} when it never does. The extremes
+# are kept in two monotonic queues, so a long waveform costs one pass.
+proc measure::swing_return {times values from window limit} {
+    check_series $times $values "the swing"
+    if {$window <= 0} {
+        error "measure: a swing window must be positive, not $window"
+    }
+    set last [expr {[llength $times] - 1}]
+    set first [index_at $times $from]
+    set highs [lrepeat [llength $times] 0]
+    set lows [lrepeat [llength $times] 0]
+    set high_head 0
+    set high_tail 0
+    set low_head 0
+    set low_tail 0
+    for {set j $first} {$j <= $last} {incr j} {
+        set value [lindex $values $j]
+        while {$high_tail > $high_head && [lindex $values [lindex $highs $high_tail-1]] <= $value} {
+            incr high_tail -1
+        }
+        lset highs $high_tail $j
+        incr high_tail
+        while {$low_tail > $low_head && [lindex $values [lindex $lows $low_tail-1]] >= $value} {
+            incr low_tail -1
+        }
+        lset lows $low_tail $j
+        incr low_tail
+
+        set time [lindex $times $j]
+        if {$time < $from + $window} {
+            continue
+        }
+        set lower [expr {$time - $window}]
+        while {[lindex $times [lindex $highs $high_head]] < $lower} {
+            incr high_head
+        }
+        while {[lindex $times [lindex $lows $low_head]] < $lower} {
+            incr low_head
+        }
+        set at_lower [value_at $times $values $lower]
+        set high [expr {max($at_lower, [lindex $values [lindex $highs $high_head]])}]
+        set low [expr {min($at_lower, [lindex $values [lindex $lows $low_head]])}]
+        if {$high - $low > $limit} {
+            return $time
+        }
+    }
+    return {}
+}
+
+# The samples from time on, the first one interpolated at time
+proc measure::from_time {times values time} {
+    set i [index_at $times $time]
+    set kept [lrange $values $i+1 end]
+    if {[lindex $times $i+1] ne {} && [lindex $times $i+1] == $time} {
+        return [list [lrange $times $i+1 end] $kept]
+    }
+    return [list [linsert [lrange $times $i+1 end] 0 $time] [linsert $kept 0 [value_at $times $values $time]]]
+}
+
+# Lock after en rises at wake, in seconds from wake. While the tails are off
+# both detector outputs sit at the supply and vctrl stands still, which the
+# chain's lock condition takes for lock, so the search starts only once the
+# slicer input swings by more than swing_limit peak to peak over swing_window.
+# Two bit times hold a whole one and a whole zero of the 1010 preamble at any
+# latency, so the window sees the full swing; one bit time can straddle an edge
+# and see half of it. A run whose swing never returns, or that never locks,
+# reports its full length from wake.
+proc measure::wake_lock_time {times detector control slicer wake preamble_end {swing_window 10e-9} {swing_limit 0.08} {window 200e-9} {det_tolerance 0.015} {control_tolerance 0.05} {step 1e-9}} {
+    check_series $times $detector "the detector"
+    check_series $times $control "the control"
+    check_series $times $slicer "the slicer input"
+    foreach value $slicer {
+        if {![string is double -strict $value]} {
+            error "measure: the slicer input holds '$value', not a number"
+        }
+    }
+    set end [lindex $times end]
+    if {$wake < [lindex $times 0] || $wake >= $preamble_end || $preamble_end > $end} {
+        error "measure: en rises at $wake, which must lie within the waveform ([lindex $times 0] to $end) and before the preamble ends at $preamble_end"
+    }
+    set length [expr {$end - $wake}]
+    set back [swing_return $times $slicer $wake $swing_window $swing_limit]
+    if {$back eq {} || $back > $preamble_end - $window} {
+        return $length
+    }
+    lassign [from_time $times $detector $back] kept_times kept_detector
+    lassign [from_time $times $control $back] kept_times kept_control
+    set lock [lock_time $kept_times $kept_detector $kept_control $preamble_end $window $det_tolerance $control_tolerance $step]
+    return [expr {$lock - $wake}]
+}
+
+# First time from from on at which values rise through level, interpolated
+proc measure::rising_crossing {times values level from} {
+    check_series $times $values "a rising edge"
+    set i [index_at $times $from]
+    set last [expr {[llength $times] - 1}]
+    for {} {$i < $last} {incr i} {
+        set v0 [lindex $values $i]
+        set v1 [lindex $values $i+1]
+        if {$v0 < $level && $v1 >= $level} {
+            set t0 [lindex $times $i]
+            set t1 [lindex $times $i+1]
+            return [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+        }
+    }
+    error "measure: the signal never rises through $level after $from"
+}

@@ -116,3 +116,39 @@ proc pattern::merge_segments {points} {
     }
     return [concat $kept [lrange $points end-1 end]]
 }
+
+# Warm start and hold packets
+namespace eval pattern {
+    # 1 us of 1010 after en rises, the short preamble of a warm start
+    variable wake_preamble_bits 200
+    # en rises this long after time zero, 100 ns past the supply ramp
+    variable wake_start_ns 300
+    # ones with hold at 1, far past the 32-bit run that the loop tolerates
+    variable hold_run_bits 1000
+}
+
+proc pattern::wake_packet {} {
+    variable wake_preamble_bits
+    return [concat [preamble $wake_preamble_bits] [prbs7]]
+}
+
+# The chain's 2 us preamble, PRBS7, the run of ones, then PRBS7
+proc pattern::hold_packet {} {
+    variable hold_run_bits
+    return [packet [concat [lrepeat $hold_run_bits 1] [prbs7]]]
+}
+
+# PWL pairs moved later by delay, flat at the first value before it
+proc pattern::delayed {points delay} {
+    if {![string is double -strict $delay] || $delay < 0} {
+        error "pattern: delay '$delay' is not a time of zero or more"
+    }
+    if {$delay == 0} {
+        return $points
+    }
+    set moved [list 0 [lindex $points 1]]
+    foreach {time value} $points {
+        lappend moved [expr {$time + $delay}] $value
+    }
+    return $moved
+}

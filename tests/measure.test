@@ -253,4 +253,155 @@ test longest-3 {a missing or garbled result fails} -body {
     list [catch {measure::longest_passing {}}] [catch {measure::longest_passing {{36 yes}}}]
 } -result {1 1}
 
+# Lock after a warm start
+
+# 1010 at 200 Mb/s on the slicer input from back on, flat at zero before, as
+# when both detector outputs sit at the supply
+proc wake_slicer {times back swing} {
+    lmap time $times {
+        expr {$time < $back ? 0.0 : (int(floor(($time - $back) / 5e-9)) % 2 ? -$swing : $swing)}
+    }
+}
+
+proc wake_detector {slicer times offset_until offset} {
+    lmap value $slicer time $times {expr {-$value + ($time < $offset_until ? $offset : 0.0)}}
+}
+
+set wake_times [signals::times 0 2.0e-6 0.5e-9]
+
+test wake-1 {a flat zero detector, a still control and no swing are not a lock} -body {
+    # a 30 mV carrier residue is no swing
+    set slicer [lmap time $wake_times {expr {0.015 * sin(2 * 3.141592653589793 * 4.0e9 * $time)}}]
+    set detector [lrepeat [llength $wake_times] 0.0]
+    set control [lrepeat [llength $wake_times] 0.9]
+    set chain [measure::lock_time $wake_times $detector $control 1.3e-6]
+    set wake [measure::wake_lock_time $wake_times $detector $control $slicer 0.3e-6 1.3e-6]
+    list [expr {$chain < 0.3e-6}] [expr {abs($wake - 1.7e-6) < 1e-12}]
+} -result {1 1}
+
+# the swing window's start in place of its end reads 10 ns early here
+test wake-2 {the swing back 50 ns after en, then a settled loop, locks one window later} -body {
+    set slicer [wake_slicer $wake_times 0.35e-6 0.3]
+    set detector [wake_detector $slicer $wake_times 0 0]
+    set control [lrepeat [llength $wake_times] 0.9]
+    set lock [measure::wake_lock_time $wake_times $detector $control $slicer 0.3e-6 1.3e-6]
+    expr {abs($lock - 0.25e-6) < 2e-9}
+} -result 1
+
+test wake-3 {a 40 mV detector average until 0.7 us holds the lock to 0.525 us from en} -body {
+    # the window's average falls to 15 mV once 75 ns of the offset are left in
+    # it; a doubled window reads 0.65 us and a time from zero 0.825 us
+    set slicer [wake_slicer $wake_times 0.34e-6 0.3]
+    set detector [wake_detector $slicer $wake_times 0.7e-6 0.04]
+    set control [lmap time $wake_times {expr {$time < 0.6e-6 ? 1.05 - 0.667e6 * ($time - 0.3e-6) : 0.85}}]
+    set lock [measure::wake_lock_time $wake_times $detector $control $slicer 0.3e-6 1.3e-6]
+    expr {abs($lock - 0.525e-6) < 2e-9}
+} -result 1
+
+test wake-4 {the swing window's end is the time the swing is back} -body {
+    set slicer [wake_slicer $wake_times 0.4e-6 0.3]
+    set back [measure::swing_return $wake_times $slicer 0.3e-6 10e-9 0.08]
+    list [expr {abs($back - 0.4e-6) < 1e-12}] [measure::swing_return $wake_times $slicer 0.3e-6 10e-9 0.7]
+} -result {1 {}}
+
+test wake-5 {a swing back too late for one window before the preamble end reports the full length} -body {
+    set slicer [wake_slicer $wake_times 1.15e-6 0.3]
+    set detector [wake_detector $slicer $wake_times 0 0]
+    set control [lrepeat [llength $wake_times] 0.9]
+    set lock [measure::wake_lock_time $wake_times $detector $control $slicer 0.3e-6 1.3e-6]
+    expr {abs($lock - 1.7e-6) < 1e-12}
+} -result 1
+
+test wake-6 {a short slicer column, a garbled sample or en after the preamble fails} -body {
+    set slicer [wake_slicer $wake_times 0.35e-6 0.3]
+    set detector [wake_detector $slicer $wake_times 0 0]
+    set control [lrepeat [llength $wake_times] 0.9]
+    set garbled [lreplace $slicer 900 900 nan?]
+    list [catch {measure::wake_lock_time $wake_times $detector $control [lrange $slicer 0 end-1] 0.3e-6 1.3e-6} short] \
+        [string match {*slicer input*} $short] \
+        [catch {measure::wake_lock_time $wake_times $detector $control $garbled 0.3e-6 1.3e-6}] \
+        [catch {measure::wake_lock_time $wake_times $detector $control $slicer 1.4e-6 1.3e-6} late] \
+        [string match {*before the preamble ends*} $late]
+} -result {1 1 1 1 1}
+
+test rising-1 {an edge is found between samples, and only after from} -body {
+    set times {0 1e-9 2e-9 3e-9 4e-9 5e-9}
+    set values {0 1.8 0 0 1.8 1.8}
+    list [expr {abs([measure::rising_crossing $times $values 0.9 0] - 0.5e-9) < 1e-15}] \
+        [expr {abs([measure::rising_crossing $times $values 0.9 1.5e-9] - 3.5e-9) < 1e-15}]
+} -result {1 1}
+
+test rising-2 {a signal that never rises fails} -body {
+    measure::rising_crossing {0 1e-9 2e-9} {1.8 0.9 0} 0.9 0
+} -returnCodes error -match glob -result {*never rises*}
+
+# Figures of the wake and hold tables
+
+source [file join $root tcl chain_figures.tcl]
+
+proc write_table {path columns rows} {
+    set handle [open $path w]
+    puts $handle " [join $columns { }]"
+    foreach row $rows {
+        puts $handle " [join [lmap value $row {format %.12e $value}] { }]"
+    }
+    close $handle
+}
+
+# en rises at 300.5 ns and the swing is back at 350 ns; the detector sits
+# 40 mV off until 0.7 us, so the lock is at 0.825 us. One weak one and one weak
+# zero leave a 150 mV eye over the PRBS7.
+test wake-figures-1 {a wake table with known lock, swing, eye and errors} -body {
+    set times [signals::times 0 2.0e-6 0.25e-9]
+    set bits [pattern::wake_packet]
+    set ones [lsearch -all -exact $bits 1]
+    set zeros [lsearch -all -exact $bits 0]
+    set levels [dict create [lindex $ones 120] 0.1 [lindex $zeros 130] -0.05]
+    set slicer [signals::nrz $times $bits 0.3e-6 5e-9 0.3 -0.3 0.5e-9 1.5e-9 $levels]
+    set data [signals::nrz $times [pattern::prbs7] 1.3e-6 5e-9 1.8 0.0 0.0 3.0e-9]
+    set rows {}
+    foreach time $times level $slicer bit $data {
+        set level [expr {$time < 0.35e-6 ? 0.0 : $level}]
+        set det [expr {-$level + ($time < 0.7e-6 ? 0.04 : 0.0)}]
+        set enable [expr {$time < 0.3e-6 ? 0.0 : min(1.8, 1.8 * ($time - 0.3e-6) / 1e-9)}]
+        lappend rows [list $time $det $level 0.9 $bit 1.8 $enable]
+    }
+    set path [file join [temporaryDirectory] wake.dat]
+    write_table $path {time det slicer control data supply enable} $rows
+    set figures [chain::wake_figures $path]
+    file delete $path
+    list [format %.4f [dict get $figures wake_lock_us]] [format %.2f [dict get $figures wake_swing_ns]] \
+        [dict get $figures wake_bit_errors] [format %.1f [dict get $figures wake_eye_mv]] \
+        [format %.3f [dict get $figures wake_vctrl_lock_v]] [format %.3f [dict get $figures wake_vctrl_start_v]]
+} -result {0.5245 49.50 0 150.0 0.900 0.900}
+
+test wake-figures-2 {a table whose en never rises fails} -body {
+    set path [file join [temporaryDirectory] wake.dat]
+    set times [signals::times 0 2.0e-6 1e-9]
+    write_table $path {time det slicer control data supply enable} [lmap time $times {list $time 0 0 0.9 0 1.8 0}]
+    chain::wake_figures $path
+} -cleanup {
+    file delete [file join [temporaryDirectory] wake.dat]
+} -returnCodes error -match glob -result {*never rises*}
+
+# hold at 1 from 2 us; vctrl drifts 4 mV over the 5 us of ones
+test hold-figures-1 {a hold table with known drift, errors and lock} -body {
+    set times [signals::times 0 8.3e-6 0.25e-9]
+    set bits [concat [pattern::prbs7] [lrepeat 1000 1] [pattern::prbs7]]
+    set slicer [signals::nrz $times $bits 2e-6 5e-9 0.3 -0.3 0.5e-9 1.5e-9]
+    set data [signals::nrz $times $bits 2e-6 5e-9 1.8 0.0 0.0 3.0e-9]
+    set rows {}
+    foreach time $times level $slicer bit $data {
+        set det [expr {$time < 1.2e-6 ? 0.05 : 0.0}]
+        set control [expr {0.9 + 0.004 * min(1.0, max(0.0, ($time - 2.635e-6) / 5e-6))}]
+        lappend rows [list $time $det $level $control $bit 1.8]
+    }
+    set path [file join [temporaryDirectory] hold_chain.dat]
+    write_table $path {time det slicer control data supply} $rows
+    set figures [chain::hold_figures $path]
+    file delete $path
+    list [dict get $figures hold_bit_errors] [format %.3f [dict get $figures hold_drift_mv]] \
+        [format %.3f [dict get $figures hold_lock_us]] [format %.1f [dict get $figures hold_span_mv]]
+} -result {0 3.996 1.340 4.0}
+
 cleanupTests

@@ -50,4 +50,17 @@ test ladder-2 {a run length that is not a positive integer fails} -body {
     list [catch {pattern::run_ladder {4 0}}] [catch {pattern::run_ladder {4 x}}]
 } -result {1 1}
 
+test wake-1 {the wake packet is 1 us of 1010, then PRBS7} -body {
+    set bits [pattern::wake_packet]
+    list [llength $bits] [join [lrange $bits 0 3] ""] [expr {[lrange $bits 200 end] eq [pattern::prbs7]}]
+} -result {327 1010 1}
+
+test delayed-1 {a delay moves every point and holds the first value before it} -body {
+    pattern::delayed {0 0 5.0 5.0 10.0 5.0} 300
+} -result {0 0 300 0 305.0 5.0 310.0 5.0}
+
+test delayed-2 {no delay leaves the points, a negative or garbled one fails} -body {
+    list [pattern::delayed {0 0 5.0 5.0} 0] [catch {pattern::delayed {0 0} -5}] [catch {pattern::delayed {0 0} soon}]
+} -result {{0 0 5.0 5.0} 1 1}
+
 cleanupTests
