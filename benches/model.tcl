@@ -21,14 +21,7 @@ proc model::chain_start {folder} {
     global root
     set chain [file join $folder chain]
     file mkdir $chain
-    set handle [open [file join $root spice daufsk.spice] r]
-    set top [read $handle]
-    close $handle
-    # The cells come from the netlist, so the top level goes in without its includes.
-    if {![regexp {(?w)^\.subckt daufsk .*?^\.ends daufsk} $top subckt]} {
-        error "model: spice/daufsk.spice holds no daufsk subcircuit"
-    }
-    set body "$subckt\n[model_params::bench_body [file join $root benches chain.sp]]\n.param lerr=0\n.param start_high=0"
+    set body "[model_params::top_level]\n[model_params::bench_body [file join $root benches chain.sp]]\n.param lerr=0\n.param start_high=0"
     set deck [model_params::write_deck $chain chain $body]
     set here [pwd]
     cd $chain

@@ -35,7 +35,11 @@ let supply = v(vdd)
 set supplyv = "$&supply"
 destroy
 
-* current at full imbalance, the zero crossing and the slope there, at the lock point
+* current at full imbalance, the zero crossing and the slope around it, at the lock point
+* The slope is the secant over +-20 mV, not the tangent at zero. Near zero drop the
+* filter capacitor's switch passes little current at ss_cold, so the tangent there reads
+* a third of the slope that the OTA shows 10 mV away, and the data's residue swings the
+* OTA's input wider than that.
 alter vstep dc = 0
 dc vdiff -0.5 0.5 0.5
 let i_track_neg = i(vout)[0]
@@ -45,9 +49,7 @@ echo "i_track_neg = $&i_track_neg"
 destroy
 dc vdiff -20m 20m 0.2m
 meas dc zero_track when i(vout)=0
-set zerov = "$&zero_track"
-let slope = deriv(i(vout))
-meas dc slope_track find slope at=$zerov
+let slope_track = (i(vout)[length(i(vout)) - 1] - i(vout)[0]) / 40m
 echo "offset_track_v = $&zero_track"
 echo "gm_track_s = $&slope_track"
 destroy
@@ -61,9 +63,7 @@ echo "i_acq_neg = $&i_acq_neg"
 destroy
 dc vdiff -20m 20m 0.2m
 meas dc zero_acq when i(vout)=0
-set zerov = "$&zero_acq"
-let slope = deriv(i(vout))
-meas dc slope_acq find slope at=$zerov
+let slope_acq = (i(vout)[length(i(vout)) - 1] - i(vout)[0]) / 40m
 echo "offset_acq_v = $&zero_acq"
 echo "gm_acq_s = $&slope_acq"
 destroy

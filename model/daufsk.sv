@@ -1,9 +1,10 @@
 // daufsk with its ports carried in the phase domain: the IF input on inp/inn is its
 // instantaneous frequency, carrier phase and peak differential amplitude, the bench
 // inductor on lp/ln is its relative error, and vdd, vss, ibias and vctrl are reals. Every
-// block advances on one internal step of +dt_ps picoseconds (10 by default), and the
-// blocks count as biased once ibias flows and vdd has reached the top of the control
-// window. vss is carried for the port list only, and ibias only switches the bias on.
+// block advances on one internal step of +dt_ps picoseconds (10 by default). The blocks
+// count as biased once ibias flows and vdd has reached the top of the control window, and
+// they run while en is 1 and has been 1 for the recovery time. vss is carried for the port
+// list only, and ibias only switches the bias on.
 `timescale 1ns / 1fs
 `include "daufsk_params.svh"
 
@@ -15,12 +16,17 @@ module daufsk (
     input  real  in_amplitude,
     input  real  tank_error,
     input  real  ibias,
+    input  logic en,
+    input  logic hold,
     output real  vctrl,
     output logic dout
 );
     logic step = 1'b0;
+    logic biased = 1'b0;
     logic powered = 1'b0;
     real step_seconds = 10e-12;
+    // en high from the start counts as recovered, so the supply ramp alone sets the start
+    real awake_seconds = `DAUFSK_WAKE_RECOVER_S;
     real det = 0.0;
 
     real v1_amplitude, v2_lead, v2_amplitude;
@@ -36,7 +42,11 @@ module daufsk (
         step_seconds = step_ps * 1e-12;
         #(step_ps * 0.5e-3);
         forever begin
-            powered = vdd >= `DAUFSK_OTA_VCTRL_HIGH_V && ibias > 0.0;
+            biased = vdd >= `DAUFSK_OTA_VCTRL_HIGH_V && ibias > 0.0;
+            if (biased && ($isunknown(en) || $isunknown(hold))) $fatal(1, "daufsk: en is %b and hold is %b, not driven levels", en, hold);
+            if (en !== 1'b1) awake_seconds = 0.0;
+            else if (biased && awake_seconds < `DAUFSK_WAKE_RECOVER_S) awake_seconds = awake_seconds + step_seconds;
+            powered = biased && en === 1'b1 && awake_seconds >= `DAUFSK_WAKE_RECOVER_S;
             step = 1'b1;
             #(step_ps * 0.5e-3);
             step = 1'b0;
@@ -65,7 +75,8 @@ module daufsk (
     always @(slicer_in) det = -slicer_in;
 
     ota centering (
-        .step(step), .dt(step_seconds), .powered(powered), .vdd(vdd), .det(det), .vctrl(vctrl), .tracking(tracking));
+        .step(step), .dt(step_seconds), .biased(biased), .powered(powered), .hold(hold === 1'b1), .vdd(vdd), .det(det),
+        .vctrl(vctrl), .tracking(tracking));
 
-    slicer decision (.step(step), .powered(powered), .in(slicer_in), .dout(dout));
+    slicer decision (.step(step), .biased(biased), .powered(powered), .in(slicer_in), .dout(dout));
 endmodule

@@ -1,7 +1,7 @@
-# Real-number model: chain table, self-checks and bit-error bench (Icarus)
+# Real-number model: chain table, self-checks, bit-error bench (Icarus) and the hold runs
 IVERILOG ?= iverilog
 VVP ?= vvp
-MODEL_WORK := build/model-work
+MODEL_WORK ?= build/model-work
 MODEL_PARAMS ?= tests/cases/model_params_tt.svh
 MODEL_SOURCES := $(shell cat model/sources.f)
 MODEL_BITS := $(MODEL_WORK)/packet.bits
@@ -10,7 +10,7 @@ BER_BITS ?= 100000
 BER_AMP ?= 0.06
 BER_SEED ?= 1
 
-.PHONY: model-chain model-test model-ber
+.PHONY: model-chain model-test model-ber hold-run
 
 # parameter folders: as given, and with no OTA current for the dead-loop case
 $(MODEL_WORK)/tt/daufsk_params.svh: $(MODEL_PARAMS)
@@ -52,7 +52,21 @@ model-test: $(MODEL_WORK)/tt/tb_check.vvp $(MODEL_WORK)/dead/tb_check.vvp $(MODE
 	$(call model_case,$(MODEL_WORK)/tt/tb_check.vvp,+case=tone +amp=0.06,tone)
 	$(call model_case,$(MODEL_WORK)/tt/tb_check.vvp,+case=rail +bits=$(MODEL_BITS) +lerr=1.0 +start_high=1,rail_low)
 	$(call model_case,$(MODEL_WORK)/tt/tb_check.vvp,+case=rail +bits=$(MODEL_BITS) +lerr=-0.5,rail_high)
+	$(call model_case,$(MODEL_WORK)/tt/tb_check.vvp,+case=sleep +amp=0.06,sleep)
+	$(call model_case,$(MODEL_WORK)/tt/tb_check.vvp,+case=hold +amp=0.06,hold)
+	$(call model_case,$(MODEL_WORK)/tt/tb_check.vvp,+case=wake +amp=0.06,wake)
 
 # bit errors with input noise, 20 ps step
 model-ber: $(MODEL_WORK)/tt/tb_ber.vvp
 	$(VVP) -n $< +ber_bits=$(BER_BITS) +amp=$(BER_AMP) +noise=1 +seed=$(BER_SEED) +dt_ps=50
+
+# The model's hold figure at every locked corner and both tank ends, one run at a
+# time, each with its own block benches (MODEL_JOBS caps those). Every corner runs
+# even when one misses a row, so that the table shows them all, and the target
+# fails at the end.
+hold-run:
+	status=0; for corner in $(CORNERS); do rm -rf build/hold-run/$$corner; \
+	  $(SIGNOFF) sim $(CONFIG) model_run -j 1 --corner $$corner --at lerr=-0.1,0.1 --at bit_ns=5 \
+	  --out build/hold-run/$$corner || status=1; done; \
+	tclsh benches/model_hold_table.tcl build/hold-run $(CORNERS) || status=1; \
+	exit $$status

@@ -4,15 +4,19 @@
 // the capacitance on vctrl at that level, until vctrl reaches either end of the control
 // window. The coarse detector averages the same signal (fast while acquiring, slow while
 // tracking), enters tracking after the timer has run inside the near window, leaves it
-// beyond the far level, and is held acquiring until the start-up release. The OTA's finite
-// gain, the comparators' own delays and the supply's effect on the window are left out.
+// beyond the far level, and is held acquiring until the start-up release and while the
+// tails are off. With the filter capacitor's switch open (hold, or power-down once biased)
+// only the leakage current reaches vctrl. The OTA's finite gain, the comparators' own
+// delays, the supply's effect on the window and the switch's charge step are left out.
 `timescale 1ns / 1fs
 `include "daufsk_params.svh"
 
 module ota (
     input  wire step,
     input  real dt,
+    input  wire biased,
     input  wire powered,
+    input  wire hold,
     input  real vdd,
     input  real det,
     output real vctrl,
@@ -49,6 +53,15 @@ module ota (
 
     initial if (LEVELS < 2) $fatal(1, "ota: the level tables need two points or more");
 
+    function real capacitance_at(input real level);
+        real position;
+        integer n;
+        position = level / `DAUFSK_OTA_LEVEL_STEP_V;
+        position = position < 0.0 ? 0.0 : (position > LEVELS - 1 ? LEVELS - 1 : position);
+        n = position >= LEVELS - 1 ? LEVELS - 2 : $rtoi(position);
+        return capacitance[n] + (position - n) * (capacitance[n+1] - capacitance[n]);
+    endfunction
+
     initial begin
         vctrl = 0.0;
         tracking = 1'b0;
@@ -66,12 +79,14 @@ module ota (
             tracking_smoothing = 1.0 - $exp(-dt / `DAUFSK_COARSE_TAU_TRACK_S);
         end
 
-        if (powered) begin
+        if (biased) begin
             rfcf = rfcf + rfcf_smoothing * (`DAUFSK_OTA_DIVIDER * det - rfcf);
             level = rfcf / `DAUFSK_OTA_DIVIDER;
-
-            // coarse detector
             coarse = coarse + (in_tracking ? tracking_smoothing : acquiring_smoothing) * (level - coarse);
+        end
+
+        // coarse detector
+        if (powered) begin
             if (now - ramp_start < `DAUFSK_COARSE_RELEASE_S) begin
                 in_tracking = 1'b0;
                 timer = 0.0;
@@ -82,8 +97,13 @@ module ota (
                 in_tracking = 1'b0;
                 timer = 0.0;
             end
+        end else if (biased) begin
+            in_tracking = 1'b0;
+            timer = 0.0;
+        end
 
-            // OTA into the filter capacitance
+        // OTA into the filter capacitance
+        if (powered && !hold) begin
             // Look the tables up again only once vctrl has moved 1 mV or the tail step has
             // changed, which keeps the step cost near that of a fixed current.
             if (looked_up_at < 0.0 || control - looked_up_at > 1e-3 || looked_up_at - control > 1e-3
@@ -114,6 +134,10 @@ module ota (
             // the OTA only pushes control towards the window, so a start outside it holds there
             if (current > 0.0 && control < high) control = next < high ? next : high;
             if (current < 0.0 && control > `DAUFSK_OTA_VCTRL_LOW_V) control = next > `DAUFSK_OTA_VCTRL_LOW_V ? next : `DAUFSK_OTA_VCTRL_LOW_V;
+        end else if (biased) begin
+            // switch open: only the leakage reaches vctrl, out of it and no further than a rail
+            next = control - `DAUFSK_VCTRL_LEAK_A * dt / capacitance_at(control);
+            control = next < 0.0 ? 0.0 : (next > vdd ? vdd : next);
         end
         vctrl <= control;
         tracking <= in_tracking;

@@ -19,7 +19,7 @@ module tb_ber;
 
     daufsk dut (
         .vdd(supply), .vss(0.0), .in_frequency(frequency), .in_phase(phase), .in_amplitude(amplitude),
-        .tank_error(0.0), .ibias(50e-6), .vctrl(vctrl), .dout(dout));
+        .tank_error(0.0), .ibias(50e-6), .en(1'b1), .hold(1'b0), .vctrl(vctrl), .dout(dout));
 
     initial begin : bench
         integer dt_ps, ber_bits, preamble_bits, steps_per_bit, shifts, noisy, seed;

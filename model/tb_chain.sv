@@ -78,17 +78,19 @@ module tb_chain;
     real tank_error = 0.0;
     real vctrl;
     logic dout;
+    logic en = 1'b1;
+    logic hold = 1'b0;
 
     fsk_source source (.frequency(frequency), .phase(phase), .supply(supply));
 
     daufsk dut (
         .vdd(supply), .vss(0.0), .in_frequency(frequency), .in_phase(phase), .in_amplitude(amplitude),
-        .tank_error(tank_error), .ibias(50e-6), .vctrl(vctrl), .dout(dout));
+        .tank_error(tank_error), .ibias(50e-6), .en(en), .hold(hold), .vctrl(vctrl), .dout(dout));
 
     initial begin : bench
         string bit_path, out_path;
-        real stop_ns, data;
-        integer dt_ps, start_high, rows, n, steps_per_row;
+        real stop_ns, data, sleep_ns, wake_ns, hold_ns, start_level;
+        integer dt_ps, start_high, rows, n, steps_per_row, sleep_given, wake_given, hold_given, start_given, starting;
 
         if (!$value$plusargs("bits=%s", bit_path)) $fatal(1, "tb_chain: +bits=FILE is required");
         if (!$value$plusargs("out=%s", out_path)) $fatal(1, "tb_chain: +out=FILE is required");
@@ -100,6 +102,17 @@ module tb_chain;
         if (!$value$plusargs("dt_ps=%d", dt_ps)) dt_ps = 10;
         if (!$value$plusargs("vdd=%f", source.final_supply)) source.final_supply = 1.8;
         if (source.bit_ns <= 0.0 || source.ramp_ns < 0.0 || dt_ps <= 0) $fatal(1, "tb_chain: bit_ns, ramp_ns or dt_ps out of range");
+
+        // en is low from +sleep_ns (from the start with +wake_ns alone) until +wake_ns
+        sleep_given = $value$plusargs("sleep_ns=%f", sleep_ns);
+        wake_given = $value$plusargs("wake_ns=%f", wake_ns);
+        hold_given = $value$plusargs("hold_ns=%f", hold_ns);
+        start_given = $value$plusargs("vctrl_start=%f", start_level);
+        if (!sleep_given) sleep_ns = wake_given ? 0.0 : 1.0e30;
+        if (!wake_given) wake_ns = 1.0e30;
+        if (!hold_given) hold_ns = 1.0e30;
+        if (sleep_ns < 0.0 || wake_ns < sleep_ns || hold_ns < 0.0) $fatal(1, "tb_chain: +sleep_ns, +wake_ns or +hold_ns out of order");
+        if (start_given && start_high == 1) $fatal(1, "tb_chain: +vctrl_start and +start_high=1 both set the start");
         if (ROW_PS % dt_ps != 0 && dt_ps % ROW_PS != 0) $fatal(1, "tb_chain: +dt_ps=%0d neither divides nor is a multiple of %0d ps", dt_ps, ROW_PS);
         steps_per_row = dt_ps < ROW_PS ? ROW_PS / dt_ps : 1;
 
@@ -109,19 +122,25 @@ module tb_chain;
         $fdisplay(rows, "time det slicer control data supply");
         stop_ns = source.count * source.bit_ns + 20.0;
 
-        // the bench switch holds vctrl at the supply through the ramp
+        // the bench switch holds vctrl at the supply or the given level through the ramp
+        // and until en is first high
+        starting = start_high == 1 || start_given;
         if (start_high == 1) force dut.centering.control = supply;
+        else if (start_given) force dut.centering.control = start_level;
 
         n = 0;
         while (n * dt_ps * 1e-3 <= stop_ns + 1e-6) begin
             source.update(n * dt_ps * 1e-3);
-            if (start_high == 1 && source.t_ns >= source.ramp_ns) begin
-                start_high = 0;
+            en = source.t_ns < sleep_ns || source.t_ns >= wake_ns;
+            hold = source.t_ns >= hold_ns;
+            if (starting && source.t_ns >= source.ramp_ns && en) begin
+                starting = 0;
                 release dut.centering.control;
             end
             if (n % steps_per_row == 0) begin
                 data = dout === 1'b1 ? supply : dout === 1'b0 ? 0.0 : 0.5 * supply;
-                $fdisplay(rows, "%.9e %.6e %.6e %.6e %.6e %.6e", source.t_ns * 1e-9, dut.det, dut.slicer_in, vctrl, data, supply);
+                // vctrl to 1 nV, since the leakage moves it by less than 1 uV over a hold
+                $fdisplay(rows, "%.9e %.6e %.6e %.9e %.6e %.6e", source.t_ns * 1e-9, dut.det, dut.slicer_in, vctrl, data, supply);
             end
             n = n + 1;
             #(dt_ps * 1e-3);

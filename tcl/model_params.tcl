@@ -23,6 +23,7 @@ namespace eval model_params {
         COARSE_TAU_ACQ_S COARSE_TAU_TRACK_S COARSE_NEAR_V COARSE_FAR_V
         COARSE_TIMER_S COARSE_RELEASE_S
         SLICER_DELAY_S SLICER_OFFSET_V
+        VCTRL_LEAK_A WAKE_RECOVER_S
     }
     variable tones {1.75e9 2.25e9}
 }
@@ -106,7 +107,17 @@ proc model_params::bench_body {path} {
     return [join $body "\n"]
 }
 
-# Limiter nets
+# The top level for decks that place daufsk, since the netlist holds the leaf cells only
+proc model_params::top_level {} {
+    variable root
+    set handle [open [file join $root spice daufsk.spice] r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {(?w)^\.subckt daufsk .*?^\.ends daufsk} $text subckt]} {
+        error "model_params: spice/daufsk.spice holds no daufsk subcircuit"
+    }
+    return $subckt
+}
 
 # Figures
 
@@ -438,8 +449,8 @@ proc model_params::ota {folder vlock} {
         [list OTA_OFFSET_V $offset_track_v "OTA sub-deck: detector level for zero current, tracking"] \
         [list OTA_I_ACQ_A $i_acq "OTA sub-deck: current at a detector output of +-0.5 V, acquiring"] \
         [list OTA_I_TRACK_A $i_track "OTA sub-deck: current at a detector output of +-0.5 V, tracking"] \
-        [list OTA_GM_ACQ_S $gm_acq_s "OTA sub-deck: slope of the current against the detector output at zero current, acquiring"] \
-        [list OTA_GM_TRACK_S $gm_track_s "OTA sub-deck: slope of the current against the detector output at zero current, tracking"] \
+        [list OTA_GM_ACQ_S $gm_acq_s "OTA sub-deck: slope of the current against the detector output over +-20 mV, acquiring"] \
+        [list OTA_GM_TRACK_S $gm_track_s "OTA sub-deck: slope of the current against the detector output over +-20 mV, tracking"] \
         [list OTA_C_F [dict get $levels cap_lock] "$held: capacitance at 100 kHz at the lock point"] \
         [list OTA_LEVEL_POINTS [dict get $levels points] "$held: level_points"] \
         [list OTA_LEVEL_STEP_V [dict get $levels step] "$held: level_step_v, from 0 V"] \
@@ -469,6 +480,33 @@ proc model_params::slicer {folder} {
         [list SLICER_OFFSET_V $offset "slicer sub-deck: input threshold, inp - inn"]]
 }
 
+# The benches print the leakage's size only, so the model takes the larger as a
+# current out of vctrl, the way it flows in both benches at tt.
+proc model_params::mode_entries {leak_pd leak_hold recover} {
+    if {$leak_pd < 0 || $leak_hold < 0} {
+        error "model_params: the leakage reads $leak_pd nA in power-down and $leak_hold nA in hold, not sizes"
+    }
+    if {$recover <= 0} {
+        error "model_params: the tails are back $recover ns after en rises"
+    }
+    if {$leak_pd >= $leak_hold} {
+        set source "powerdown: leak_pd_na, above hold_leak's leak_hold_na of [format %.4g $leak_hold]"
+    } else {
+        set source "hold_leak: leak_hold_na, above powerdown's leak_pd_na of [format %.4g $leak_pd]"
+    }
+    return [list \
+        [list VCTRL_LEAK_A [expr {max($leak_pd, $leak_hold) * 1e-9}] "$source, out of vctrl"] \
+        [list WAKE_RECOVER_S [expr {$recover * 1e-9}] "powerdown: recover_ns"]]
+}
+
+proc model_params::modes {folder} {
+    variable root
+    set text [simulate $folder powerdown "[top_level]\n[bench_body [file join $root benches powerdown.sp]]"]
+    set powerdown [figures $text {leak_pd_na recover_ns}]
+    set text [simulate $folder hold_leak [bench_body [file join $root benches hold_leak.sp]]]
+    return [mode_entries [dict get $powerdown leak_pd_na] [figure $text leak_hold_na] [dict get $powerdown recover_ns]]
+}
+
 # One block's benches in a child tclsh, started in the background; its entries go
 # to a file in the folder, its output to a log
 proc model_params::spawn {folder part args} {
@@ -494,10 +532,22 @@ proc model_params::collect {folder part channel} {
 
 # All benches into daufsk_params.svh in the folder; returns the entries. The
 # discriminator runs first, since its lock point sets the noise and OTA decks,
-# and the other blocks run beside it, each on one ngspice thread.
+# and the other blocks run beside it, each on one ngspice thread. MODEL_JOBS, when
+# set, caps the benches that run at once, the discriminator's included.
 proc model_params::run {folder corner} {
+    global env
+    set jobs 8
+    if {[info exists env(MODEL_JOBS)]} {
+        set jobs $env(MODEL_JOBS)
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            error "model_params: MODEL_JOBS is '$jobs', not a count of one or more"
+        }
+    }
+    set waiting {limiter gilbert slicer modes}
     set running {}
-    foreach part {limiter gilbert slicer} {
+    set results {}
+    while {$waiting ne {} && [dict size $running] < $jobs - 1} {
+        set waiting [lassign $waiting part]
         dict set running $part [spawn $folder $part]
     }
     if {[catch {discriminator $folder} disc]} {
@@ -507,13 +557,26 @@ proc model_params::run {folder corner} {
         error $disc
     }
     set vlock [dict get $disc vlock]
-    foreach part {noise ota} {
-        dict set running $part [spawn $folder $part $vlock]
+    set waiting [concat {ota noise} $waiting]
+    while {$waiting ne {} || [dict size $running] > 0} {
+        if {$waiting ne {} && [dict size $running] < $jobs} {
+            set waiting [lassign $waiting part]
+            if {$part in {noise ota}} {
+                dict set running $part [spawn $folder $part $vlock]
+            } else {
+                dict set running $part [spawn $folder $part]
+            }
+            continue
+        }
+        set part [lindex [dict keys $running] 0]
+        dict set results $part [list [catch {collect $folder $part [dict get $running $part]} found] $found]
+        dict unset running $part
     }
     set entries [dict get $disc entries]
     set failures {}
-    foreach part {limiter noise gilbert ota slicer} {
-        if {[catch {collect $folder $part [dict get $running $part]} found]} {
+    foreach part {limiter noise gilbert ota slicer modes} {
+        lassign [dict get $results $part] failed found
+        if {$failed} {
             lappend failures $found
         } else {
             lappend entries {*}$found
@@ -540,8 +603,8 @@ proc model_params::value {entries name} {
 # FOLDER/part_NAME.entries
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv flag part folder vlock
-    if {$flag ne "--part" || $part ni {limiter gilbert slicer noise ota} || $folder eq ""} {
-        puts stderr "usage: model_params.tcl --part limiter|gilbert|slicer|noise|ota FOLDER ?VLOCK?"
+    if {$flag ne "--part" || $part ni {limiter gilbert slicer modes noise ota} || $folder eq ""} {
+        puts stderr "usage: model_params.tcl --part limiter|gilbert|slicer|modes|noise|ota FOLDER ?VLOCK?"
         exit 2
     }
     if {[catch {

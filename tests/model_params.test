@@ -127,6 +127,43 @@ test ota-levels-4 {a level count that is not a whole number of two or more fails
         [catch {model_params::ota_levels [string map {"level_points = 3" "level_points = 1"} $levels_log] source 0.0}]
 } -result {1 1}
 
+# Leakage and recovery from the power-down and hold benches
+
+test mode-entries-1 {the larger leakage goes in, as a current, with the bench that gave it} -body {
+    set entries [model_params::mode_entries 0.012 0.3 41.5]
+    list [format %.4g [model_params::value $entries VCTRL_LEAK_A]] \
+        [string match "hold_leak: leak_hold_na*0.012*" [lindex $entries 0 2]] \
+        [format %.4g [model_params::value $entries WAKE_RECOVER_S]]
+} -result {3e-10 1 4.15e-08}
+
+test mode-entries-2 {equal leakages name the power-down bench} -body {
+    string match "powerdown: leak_pd_na*" [lindex [model_params::mode_entries 0.2 0.2 30] 0 2]
+} -result 1
+
+test mode-entries-3 {a negative leakage or a recovery that is not positive fails} -body {
+    list [catch {model_params::mode_entries -0.1 0.2 30}] [catch {model_params::mode_entries 0.1 0.2 0}] \
+        [catch {model_params::mode_entries 0.1 0.2 -5}]
+} -result {1 1 1}
+
+test jobs-1 {a job count that is not one or more fails before any bench runs} -setup {
+    set saved [array get env MODEL_JOBS]
+} -body {
+    set results {}
+    foreach jobs {0 two -1} {
+        set env(MODEL_JOBS) $jobs
+        lappend results [catch {model_params::run [temporaryDirectory] tt} message] [string match "*MODEL_JOBS*" $message]
+    }
+    set results
+} -cleanup {
+    unset -nocomplain env(MODEL_JOBS)
+    array set env $saved
+} -result {1 1 1 1 1 1}
+
+test top-level-1 {the top level comes from spice/ without its includes} -body {
+    set subckt [model_params::top_level]
+    list [string match ".subckt daufsk *" $subckt] [string match "*.ends daufsk" $subckt] [string match "*.include*" $subckt]
+} -result {1 1 0}
+
 # Parameter file
 
 proc full_entries {} {

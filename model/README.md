@@ -6,12 +6,12 @@ The model is daufsk in the phase domain, in SystemVerilog for Icarus (`iverilog 
 
 | Module | File | What it models |
 |---|---|---|
-| daufsk | `daufsk.sv` | top level, the ports of daufsk in the phase domain, the model step and the bias condition |
+| daufsk | `daufsk.sv` | top level, the ports of daufsk in the phase domain, the model step, the bias condition, en and its recovery |
 | discriminator | `discriminator.sv` | C1-L-C2 network and bench inductor: centre from the varactor table and lerr, phase of V2 against V1, the tank's lag, V1 and V2 amplitudes |
 | limiter | `limiter.sv` | coupling and three tanh stages on the envelope, AM-PM lag, optional seeded input noise |
 | gilbert | `gilbert.sv` | averaged output through the bench's three phase points and the triangular law, drive scaling, output pole, carrier residue |
-| ota | `ota.sv` | RF-CF with divider, OTA offset and tanh output current in two tail steps against the vctrl level, capacitance on vctrl against its level, control window, coarse detector, timer, start-up release |
-| slicer | `slicer.sv` | threshold and delay |
+| ota | `ota.sv` | RF-CF with divider, OTA offset and tanh output current in two tail steps against the vctrl level, capacitance on vctrl against its level, control window, coarse detector, timer, start-up release, the filter capacitor's switch and the leakage into vctrl |
+| slicer | `slicer.sv` | threshold and delay, dout low in power-down |
 
 The benches are `tb_chain.sv` (the chain's table from a bit file, and the FSK source that the other benches share), `tb_check.sv` (the self-checking cases) and `tb_ber.sv` (bit errors with noise).
 
@@ -25,10 +25,12 @@ The benches are `tb_chain.sv` (the chain's table from a bit file, and the FSK so
 | in_amplitude | real | source EMF, peak differential, in V |
 | tank_error | real | relative error of the bench inductor on lp/ln (lerr) |
 | ibias | real | bias current, in A |
+| en | logic | 1 runs the demodulator, 0 powers it down with vctrl kept |
+| hold | logic | 1 opens the filter capacitor's switch, so the centering stands still while the chain runs |
 | vctrl | real out | filter capacitor voltage |
-| dout | logic out | data, x until the blocks are biased |
+| dout | logic out | data, x until the blocks are biased, low in power-down |
 
-The blocks count as biased once ibias is positive and vdd has reached the top of the control window. vss is carried for the port list only.
+The blocks count as biased once ibias is positive and vdd has reached the top of the control window. They run while en is 1 and has been 1 for the recovery time since it last rose, and en high from the start needs no recovery, so the supply ramp alone sets the first start. An en or hold that is neither 0 nor 1 once the blocks are biased stops the run. vss is carried for the port list only.
 
 ## Equations
 
@@ -38,7 +40,9 @@ Each limiter takes the envelope through the coupling gain and three stages of S 
 
 The Gilbert cell's average is the bench's curve through 40, 90 and 140 degrees, continued straight to 0 and 180 degrees, times min(1, A/A_drive) for each input. It passes a first-order pole, and the residue (ripple/2) scale sin(phi) (4.032 GHz / 2f) cos(2 Phi + lo + rf) is added after it. det = -(outp - outn) and the slicer input is outp - outn, as in the top-level netlist.
 
-The OTA side averages det through the RF-CF pole and divider and stops vctrl at either end of the control window. Its output current is m + h tanh(gm (v - offset)/h), where m and h are the middle and half difference of the currents that the sub-deck measures at a detector output of +0.5 V and -0.5 V with the output held at the present vctrl, and it charges the capacitance measured on vctrl at that level. Below about 0.4 V the OTA's output device leaves saturation and then conducts from the tail, so the OTA sources far more than its tail current (about 40 uA at 0.2 V at tt) and even sources with its input reversed. The capacitance on vctrl rises from 18.1 pF at 0 V to 22.6 pF at 1.7 V as the varactor's channel inverts. The coarse detector averages the same signal, enters tracking once its average has stayed inside the near window for the timer's time, leaves tracking beyond the far level, and is held acquiring until the start-up release.
+The OTA side averages det through the RF-CF pole and divider and stops vctrl at either end of the control window. Its output current is m + h tanh(gm (v - offset)/h) into the capacitance measured on vctrl at that level. m and h are the middle and half difference of the currents that the sub-deck measures at a detector output of +0.5 V and -0.5 V with the output held at the present vctrl, and gm is the slope of the current from -20 to +20 mV, since the filter capacitor's switch flattens it in the last few millivolts around zero at ss_cold. Below about 0.4 V the OTA's output device leaves saturation and then conducts from the tail, so the OTA sources far more than its tail current (about 40 uA at 0.2 V at tt) and even sources with its input reversed. The capacitance on vctrl rises from 18.1 pF at 0 V to 22.6 pF at 1.7 V as the varactor's channel inverts. The coarse detector averages the same signal, enters tracking once its average has stayed inside the near window for the timer's time, leaves tracking beyond the far level, and is held acquiring until the start-up release.
+
+In power-down (en at 0, the blocks biased) the limiters give no output, so det and the slicer input fall to zero through the Gilbert pole as both detector outputs go to vdd, and dout goes low after the slicer's delay. The OTA drives no current, the coarse detector and its timer are held acquiring, and the RF-CF and coarse averages follow the zero detector. The filter capacitor's switch is open, so vctrl changes only by the leakage current VCTRL_LEAK_A over the capacitance at its level. When en rises, the limiters, the OTA and the slicer come back together after WAKE_RECOVER_S, and the coarse detector starts acquiring at once, as after the start-up release, from where vctrl stands. With hold at 1 the switch is open too, so the leakage replaces the OTA's current on vctrl, and everything else runs, the coarse detector included.
 
 ## Parameters
 
@@ -65,7 +69,7 @@ The OTA side averages det through the RF-CF pole and divider and stops vctrl at 
 | OTA_DIVIDER, OTA_RFCF_POLE_HZ | V/V, Hz | ota | OTA sub-deck |
 | OTA_OFFSET_V | V | ota | OTA sub-deck |
 | OTA_I_ACQ_A, OTA_I_TRACK_A | A | ota | OTA sub-deck, full imbalance at the lock point |
-| OTA_GM_ACQ_S, OTA_GM_TRACK_S | S | ota | OTA sub-deck |
+| OTA_GM_ACQ_S, OTA_GM_TRACK_S | S | ota | OTA sub-deck, secant from -20 to +20 mV |
 | OTA_C_F | F | tone self-check | OTA sub-deck, capacitance at the lock point |
 | OTA_LEVEL_POINTS, OTA_LEVEL_STEP_V | none, V | ota | OTA sub-deck, held output levels from 0 V |
 | OTA_SOURCE_ACQ, OTA_SINK_ACQ | list | ota | OTA sub-deck, current at +0.5 and -0.5 V at each level over OTA_I_ACQ_A |
@@ -78,18 +82,20 @@ The OTA side averages det through the RF-CF pole and divider and stops vctrl at 
 | COARSE_RELEASE_S | s | ota, from the first step with vdd above 0 | ota_range |
 | SLICER_DELAY_S | s | slicer | slicer |
 | SLICER_OFFSET_V | V | slicer | slicer sub-deck |
+| VCTRL_LEAK_A | A | ota, sleep and hold self-checks | powerdown (leak_pd_na) and hold_leak (leak_hold_na), the larger, taken as a current out of vctrl, the way it flows in both at tt |
+| WAKE_RECOVER_S | s | daufsk | powerdown: recover_ns, from en rising until the detector's common mode is back |
 
 `tests/cases/model_params_tt.svh` is the file that `make model-params` writes at tt (the `model_params` bench, then a copy), kept for the model's own tests so that `make model-test` needs no transistor run. Each line names the bench and figure that set it. Regenerate it whenever a block or a block bench changes.
 
 ## Benches in the sign-off configuration
 
-Each is a Tcl command bench that runs the block benches through the netlist that signoff gives it (the limiter and the Gilbert cell extracted), so the model follows the circuit as built at that corner.
+Each is a Tcl command bench that runs the block benches through the netlist that signoff gives it (the limiter and the Gilbert cell extracted), so the model follows the circuit as built at that corner. The block benches run beside each other, each on one ngspice thread. `MODEL_JOBS=N` in the environment caps how many run at once.
 
 | Bench | Runs | Prints |
 |---|---|---|
 | model | the parameters, the model on the chain's packet at nominal L, the model at 30 mV with L at -15 % from 0 V and +15 % from VDD, and the transistor chain | eye_error_pct, stretch_errors, and the model's lock_us, eye_mv, ripple_mv, bit_errors, with chain_eye_mv |
 | model_params | the parameters alone | a few of them, for the record |
-| model_run | the parameters and the model at the row's lerr and bit_ns | the chain bench's figures, idd_ma aside |
+| model_run | the parameters, the model at the row's lerr and bit_ns, then the model with hold at 1 from the end of the preamble over a PRBS7, 1000 ones and a PRBS7 | the chain bench's figures, idd_ma aside, then hold_errors over the three and hold_drift_mv, the change of vctrl over the ones |
 | model_ber | the parameters with noise, then 100000 bits of PRBS15 at each of eight input levels | errors at each level, sensitivity_1e3_mv, zero_error_mv, and `ber.dat` in the run folder |
 
 ## Running it
@@ -97,6 +103,7 @@ Each is a Tcl command bench that runs the block benches through the netlist that
     make model-chain    # the chain's packet at tt into build/model-work/tt/model.dat
     make model-test     # the self-checking cases
     make model-ber      # bit errors with noise, BER_BITS, BER_AMP and BER_SEED to change
+    make hold-run       # model_run at every locked corner, L at -10 and +10 %, into build/hold-run, then its hold table
 
 By hand, with FOLDER holding `daufsk_params.svh`:
 
@@ -104,7 +111,7 @@ By hand, with FOLDER holding `daufsk_params.svh`:
     vvp -n FOLDER/tb_chain.vvp +bits=FILE +bit_ns=5 +amp=0.06 +lerr=0 +start_high=0 \
         +ramp_ns=200 +dt_ps=10 +out=FOLDER/model.dat
 
-`+vdd` (1.8 V unless given) sets the supply that the ramp reaches. The table has the columns `time det slicer control data supply` every 20 ps. The data column reads half the supply while dout is x.
+`+vdd` (1.8 V unless given) sets the supply that the ramp reaches. en is low from `+sleep_ns` until `+wake_ns`, from the start when only `+wake_ns` is given and to the end when only `+sleep_ns` is, and hold rises at `+hold_ns`. `+vctrl_start=V` holds vctrl at V, as the bench's start switch does, through the ramp and until en is first high. A warm start is therefore `+wake_ns=300 +vctrl_start=V` with V 50 mV off the lock point. The table has the columns `time det slicer control data supply` every 20 ps. The data column reads half the supply while dout is x.
 
 The other benches are compiled with `tb_chain.sv`, which holds the shared source:
 
@@ -116,7 +123,7 @@ The other benches are compiled with `tb_chain.sv`, which holds the shared source
 
 ## Self-checks
 
-`make model-test` runs five cases, each of which must exit cleanly and print its PASS line.
+`make model-test` runs eight cases, each of which must exit cleanly and print its PASS line.
 
 | Case | Stimulus | Passes when |
 |---|---|---|
@@ -125,12 +132,17 @@ The other benches are compiled with `tb_chain.sv`, which holds the shared source
 | tone | the preamble, 24 ones, then 1010 | the coarse detector stays tracking and vctrl falls by 0.8 to 1.2 times I_track 24 T / C (35.6 mV at tt) |
 | rail, lerr +1.0 from VDD | the chain's packet | vctrl stays between 1 mV below and 10 mV above the bottom of the control window over the last 500 ns |
 | rail, lerr -0.5 from 0 V | the chain's packet | vctrl stays within 1 mV of the top of the control window over the last 500 ns |
+| sleep | the preamble, then en low for 5 us from the first step with dout high, the source still on | locked at the end of the preamble as in chain, dout low from 1 ns after en falls, the slicer input within 1 mV of zero from 50 ns after, and vctrl moved by the leakage over the largest to the least capacitance on vctrl, within 1 nV |
+| hold | the preamble, then a PRBS7, 1000 ones and a PRBS7 with hold at 1 | locked at the end of the preamble, no wrong bit over all 1254, and vctrl moved by no more and no less than the leakage allows over the whole hold |
+| wake | en low from the start with vctrl held 50 mV below the table's lock point, en rising at 300 ns, 1 us of preamble, then a PRBS7 | the lock, searched from the first window after the slicer input is back above 40 mV (80 mV peak to peak), falls within 1 us of en rising, the coarse detector tracks at the end of the preamble, and the PRBS7 reads with no wrong bit |
 
 A tone above the centre leaves theta below 90 degrees, so det is negative and the OTA sinks its full tracking current for the length of the run. The RF-CF's lag returns after the run what it took at its start, so vctrl moves by the tracking slew times the run within a few percent. With L doubled the centre stays below 1.75 GHz at every vctrl, and with L halved above 2.25 GHz, so both tones push the same way and vctrl parks at a rail. At the bottom it rides a few millivolts up with the bits, since the OTA sources current there whenever its input is only weakly reversed.
 
+The sleep case lets en fall while dout is high, so a slicer that keeps its last decision fails. Without hold the loop follows the ones, and at tt vctrl ends the hold case 99 mV lower. The wake case's lock point is where the centre table falls through the tones' RMS frequency (0.905 V at tt, some 18 mV below where the model settles), and `+start_offset` moves the start from its -50 mV. Its lock is searched only once the slicer input swings again, since in power-down the detector reads zero and vctrl stands still, which would pass for a lock. Each of the three cases fails on a copy of the model that breaks its point: the OTA left running or the leakage left out in power-down, dout kept at its last decision, hold not reaching the OTA, hold stopping the slicer, a recovery a hundred times longer, the start-up hold kept 1.3 us longer, and vctrl lost when the switch opens.
+
 ## Against the transistors
 
-The model on the chain's packet at 200 Mb/s against the transistor chain of the clean-clone sign-off run at revision dd429c6 (limiter and Gilbert cell extracted), each from `model_params` at that corner and `tb_chain` at the corner's supply. These model runs were made while the OTA's tables went in, before their lookup was cached to 1 mV steps of vctrl; at tt the committed model gives the same figures (`model_run` at tt: lock 1.325 us, eye 624.8 mV, ripple 24.2 mV). Every run read no bit errors.
+The model on the chain's packet at 200 Mb/s against the transistor chain of the clean-clone sign-off run at revision dd429c6 (limiter and Gilbert cell extracted), each from `model_params` at that corner and `tb_chain` at the corner's supply. These model runs were made while the OTA's tables went in, before their lookup was cached to 1 mV steps of vctrl. Every run read no bit errors. Since then the circuits have gained the power-down switches and the filter capacitor's switch, and the model takes the OTA's slope as a secant. The model's figures on the circuits of fc7338d at every corner are in the note The model's hold figure at every corner. Against the model's columns of the table below, the eye is within 0.5 % and the ripple within 3 % at every corner, and the lock is 2 to 12 % later, most at ss_cold.
 
 | Corner, L error | Lock, model and chain | Eye, model and chain | Ripple, model and chain |
 |---|---|---|---|
@@ -152,6 +164,9 @@ The eye agrees within 5 % everywhere but ff_cold, where the model reads 24 to 26
 - The OTA's currents and the capacitance are static. The capacitance is the small-signal one without RF on the varactor's gate.
 - Limiter output levels at the small input (LIM_SMALL) are not used, since the swing and the stage gains already fix the tanh curve. They remain a check of it.
 - The Gilbert cell's drive scaling is linear below the bench's drive, which derates a drive that still switches the quad fully.
+- The leakage into vctrl is one current, out of the node, at every vctrl and whatever the OTA's side of the open switch does. The benches give its size only.
+- The step on vctrl when the switch opens (step_en_mv, step_hold_mv) is left out, and so is the stir of vctrl through the varactor while the limiters' bias falls.
+- The blocks come back from power-down together after one recovery time, and the coarse detector is released at that moment.
 - The varactor's own delay, the detuning of the source impedance, harmonics and edge rates, slicer delays that vary with level and edge, the OTA's finite gain and the supply's effect on the control window are left out.
 - Each block updates on the step after the one that fed it, which adds a few steps of latency.
 - The bench must step the source on the model's step; the model steps half a step after the bench so that neither races.
