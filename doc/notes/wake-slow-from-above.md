@@ -24,10 +24,6 @@ These figures come from `make wake` on revision fc7338d and the hand run of its 
 
 ## Fix
 
-No fix is in the circuit yet. Each of these should let a warm start settle on the acquisition step, where the same error moves vctrl four times as fast.
+The start-up hold now waits for an RC on en as well (75 kohm of res_high_po and a 2 pF MIM, squared by two inverters), so it stays on for some 150 ns after en rises. The timer then counts its 200 ns of acquisition once the detector carries signal and is past most of its wake transient, and from above the loop closes most of the 50 mV at the acquisition step before it hands over. After a supply ramp the replica still releases later than the RC, so the start-up figures do not move (release 64.5 ns after the ramp at tt, against 64.3 ns).
 
-- Release the start-up hold on the detector's common mode falling from vdd, that is on the tails' return, rather than on the replica's headroom, so the timer's 200 ns start when the detector carries signal.
-- After en rises, hold the timer reset until the swing is back, with the same effect.
-- A narrower near window would put -35 mV outside it, but it also sets the long-run ripple and the run-length tolerance, so it would need the run-length sweep again.
-
-The wake bench at ss_hot with +50 mV and both tank ends is the check of the fix.
+`make wake` on revision 691733c then locks from above at ss_hot in 0.842 us (L at -10 %) and 0.904 us (L at +10 %), and every other run within 0.65 us (see the note on the warm start). The margin at ss_hot from above is still only 0.1 us. Two other fixes were not tried: holding the timer reset until the swing is back, which needs a swing detector in the OTA, and a narrower near window, which also sets the long-run ripple and the run-length tolerance.

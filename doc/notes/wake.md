@@ -31,28 +31,28 @@ The lock search is `measure::wake_lock_time`. While the tails are off, both dete
 
 ## Results
 
-| Corner | L | Offset | Chain lock point (V) | vctrl held (V) | Lock from en (us) | Swing back (ns) | Errors | Eye (mV) | vctrl at lock (V) | Detector average (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -10 % | -50 mV | 1.015 | 0.965 | 0.492 | 45 | 0 | 648 | 1.020 | -5.6 |
-| tt | -10 % | +50 mV | 1.015 | 1.065 | 0.783 | 44 | 0 | 647 | 1.028 | -11.2 |
-| tt | +10 % | -50 mV | 0.834 | 0.784 | 0.553 | 45 | 0 | 639 | 0.835 | -6.0 |
-| tt | +10 % | +50 mV | 0.834 | 0.884 | 0.793 | 44 | 0 | 640 | 0.839 | -10.4 |
-| ss_cold | -10 % | -50 mV | 1.077 | 1.027 | 0.572 | 69 | 0 | 794 | 1.075 | 0.0 |
-| ss_cold | -10 % | +50 mV | 1.077 | 1.127 | 0.795 | 69 | 0 | 795 | 1.081 | -7.7 |
-| ss_cold | +10 % | -50 mV | 0.937 | 0.887 | 0.524 | 68 | 0 | 775 | 0.935 | 0.7 |
-| ss_cold | +10 % | +50 mV | 0.937 | 0.987 | 0.745 | 68 | 0 | 775 | 0.939 | -5.1 |
-| ss_hot | -10 % | -50 mV | 0.910 | 0.860 | 0.361 | 61 | 0 | 743 | 0.915 | -3.9 |
-| ss_hot | -10 % | +50 mV | 0.910 | 0.960 | not locked (1.700) | 61 | 0 | 744 | 0.931 | -15.1 |
-| ss_hot | +10 % | -50 mV | 0.692 | 0.642 | 0.358 | 61 | 0 | 725 | 0.694 | -3.8 |
-| ss_hot | +10 % | +50 mV | 0.692 | 0.742 | not locked (1.700) | 61 | 0 | 729 | 0.710 | -17.0 |
-| ff_cold | -10 % | -50 mV | 1.114 | 1.064 | 0.503 | 30 | 0 | 555 | 1.119 | -6.0 |
-| ff_cold | -10 % | +50 mV | 1.114 | 1.164 | 0.613 | 30 | 0 | 555 | 1.122 | -8.0 |
-| ff_cold | +10 % | -50 mV | 0.966 | 0.916 | 0.442 | 30 | 0 | 535 | 0.966 | -3.9 |
-| ff_cold | +10 % | +50 mV | 0.966 | 1.016 | 0.574 | 30 | 0 | 535 | 0.968 | -5.6 |
+| Corner | L | Offset | Chain lock point (V) | vctrl held (V) | Lock from en, fc7338d (us) | Lock from en, 691733c (us) | Errors, 691733c | Eye, 691733c (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -10 % | -50 mV | 1.015 | 0.965 | 0.492 | 0.492 | 0 | 647 |
+| tt | -10 % | +50 mV | 1.015 | 1.065 | 0.783 | 0.643 | 0 | 647 |
+| tt | +10 % | -50 mV | 0.834 | 0.784 | 0.553 | 0.552 | 0 | 639 |
+| tt | +10 % | +50 mV | 0.834 | 0.884 | 0.793 | 0.632 | 0 | 640 |
+| ss_cold | -10 % | -50 mV | 1.077 | 1.027 | 0.572 | 0.572 | 0 | 794 |
+| ss_cold | -10 % | +50 mV | 1.077 | 1.127 | 0.795 | 0.653 | 0 | 795 |
+| ss_cold | +10 % | -50 mV | 0.937 | 0.887 | 0.524 | 0.524 | 0 | 775 |
+| ss_cold | +10 % | +50 mV | 0.937 | 0.987 | 0.745 | 0.603 | 0 | 775 |
+| ss_hot | -10 % | -50 mV | 0.910 | 0.860 | 0.361 | 0.361 | 0 | 743 |
+| ss_hot | -10 % | +50 mV | 0.910 | 0.960 | not locked (1.700) | 0.842 | 0 | 744 |
+| ss_hot | +10 % | -50 mV | 0.692 | 0.642 | 0.358 | 0.351 | 0 | 726 |
+| ss_hot | +10 % | +50 mV | 0.692 | 0.742 | not locked (1.700) | 0.904 | 0 | 729 |
+| ff_cold | -10 % | -50 mV | 1.114 | 1.064 | 0.503 | 0.503 | 0 | 555 |
+| ff_cold | -10 % | +50 mV | 1.114 | 1.164 | 0.613 | 0.523 | 0 | 555 |
+| ff_cold | +10 % | -50 mV | 0.966 | 0.916 | 0.442 | 0.442 | 0 | 535 |
+| ff_cold | +10 % | +50 mV | 0.966 | 1.016 | 0.574 | 0.472 | 0 | 535 |
 
-These are `make wake` on revision fc7338d, 16 runs two at a time, each about 3.5 minutes of ngspice. The lock points come from chain runs on the same revision from 0 V (`signoff sim signoff/daufsk.toml chain --corner CORNER --at lerr=LERR --at start_high=0`, one for each corner and tank end), written into the table by `tcl/lock_points.tcl`. In all of them the limiter and the Gilbert cell were extracted and the OTA, bias, slicer and discriminator were schematic, as in the chain.
+The first lock column is `make wake` on revision fc7338d, 16 runs two at a time, each about 3.5 minutes of ngspice. The second is `make wake` on revision 691733c, which adds the wake hold to the coarse detector (see the note on the slow approach from above at ss_hot), three runs at a time. The lock points come from chain runs on fc7338d from 0 V (`signoff sim signoff/daufsk.toml chain --corner CORNER --at lerr=LERR --at start_high=0`, one for each corner and tank end), written into the table by `tcl/lock_points.tcl`. In all of them the limiter and the Gilbert cell were extracted and the OTA, bias, slicer and discriminator were schematic, as in the chain.
 
-Every run gave zero errors, and the eye matches the chain's at the same corner and tank within 7 mV. The swing is back 30 ns (ff_cold) to 69 ns (ss_cold) after en rises. Fourteen of the sixteen runs lock within 1 us of en, and the two misses are at ss_hot with vctrl starting above the lock point, where the loop settles too slowly to bring the detector average within 15 mV before the preamble ends (see the note on the slow approach from above at ss_hot).
+Every run gave zero errors, and the eye matches the chain's at the same corner and tank within 7 mV. The swing is back 30 ns (ff_cold) to 69 ns (ss_cold) after en rises. On fc7338d fourteen of the sixteen runs locked within 1 us of en, and the two misses were at ss_hot with vctrl starting above the lock point. With the wake hold every run locks within 1 us, the slowest at ss_hot with L at +10 % from above, 0.904 us.
 
 Starting below the lock point is the faster side everywhere, by 0.1 to 0.3 us at tt, ss_cold and ff_cold. For about 100 ns after the tails return, the detector reads well above where vctrl puts it, whichever side vctrl starts on. From below, that adds to the error and keeps the loop acquiring. From above, it holds vctrl back until the loop has gone over to its slower tracking step.
 
