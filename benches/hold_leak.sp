@@ -1,4 +1,4 @@
-* hold_leak: leakage into vctrl with hold at 1 and the detector at a full tone, and the step when hold rises
+* hold_leak: leakage into vctrl with hold at 1 and the detector at a full tone, the step when hold rises, and the current through the closed switch
 .include ../spice/bias.spice
 .include ../spice/ota.spice
 
@@ -33,6 +33,13 @@ rlown lown low_detn 700
 xlow vdd 0 low_detp low_detn low_vctrl nbias en en ota
 vlow low_vctrl 0 {vlevel}
 
+* the same two tones with hold at 0, so the source takes the OTA's full
+* acquisition current through the closed switch
+xsource vdd 0 high_detp high_detn source_vctrl nbias en low ota
+vsource source_vctrl 0 {vlevel}
+xsink vdd 0 low_detp low_detn sink_vctrl nbias en low ota
+vsink sink_vctrl 0 {vlevel}
+
 * quiet detector for the step: vctrl held at the lock level until 1.2 us, then
 * free on its filter capacitor, and hold rising at 1.5 us
 rquietp cm quiet_detp 700
@@ -46,12 +53,14 @@ sgrip level quiet_vctrl grip 0 gripswitch
 .model gripswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 .tran 1n 2u
-.save v(quiet_vctrl) i(vhigh) i(vlow) v(hold) v(xhigh.drive) v(xlow.drive)
+.save v(quiet_vctrl) i(vhigh) i(vlow) i(vsource) i(vsink) v(hold) v(xhigh.drive) v(xlow.drive)
 
 .control
 run
 meas tran leak_high avg i(vhigh) from=1.8u to=2u
 meas tran leak_low avg i(vlow) from=1.8u to=2u
+meas tran current_source avg i(vsource) from=1.8u to=2u
+meas tran current_sink avg i(vsink) from=1.8u to=2u
 meas tran drive_high find v(xhigh.drive) at=2u
 meas tran drive_low find v(xlow.drive) at=2u
 
@@ -65,7 +74,14 @@ let step = v_after - (v_before + slope * 1n)
 let leak_hold_na = max(abs(leak_high), abs(leak_low)) * 1e9
 let step_hold_mv = abs(step) * 1e3
 let drift_mv_per_us = slope * 1e-3
+* the held source takes what the OTA sources into vctrl as a positive current
+let source_ua = current_source * 1e6
+let sink_ua = -current_sink * 1e6
+let acq_current_ua = min(source_ua, sink_ua)
 echo "leak_hold_na = $&leak_hold_na"
+echo "source_ua = $&source_ua"
+echo "sink_ua = $&sink_ua"
+echo "acq_current_ua = $&acq_current_ua"
 echo "step_hold_mv = $&step_hold_mv"
 echo "drift_mv_per_us = $&drift_mv_per_us"
 echo "drive_high_v = $&drive_high"

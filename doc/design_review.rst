@@ -21,7 +21,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - An OTA mirror of pfet_01v8 needs about 1.15 V of Vsg at ss_cold, which puts both input devices in triode. The loop gain falls to about 0.03 and vctrl parks near 0.47 V.
      - high
      - The mirror is pfet_01v8_lvt and the RF-CF divider (0.75) lowers the OTA input. The slicer mirror is lvt as well.
-     - ``make ota-range``; chain ``lock_time``; ``loop_phase_margin``; the planted fault ``ota_mirror_open`` on ``ota_reach_typical``
+     - ``make ota-range``; chain ``lock_time``; ``loop_phase_margin``; the planted fault ``ota_mirror_open`` on ``ota_acquisition_current``
    * - R3
      - One OTA slew cannot meet both lock time and ripple over the MIM spread: lock from 1.4 V of travel needs at least 0.9 V/us, ripple needs at most 1.0 V/us.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - A loop that never centres still passes every chain row, because the triangular detector keeps the eye open up to about 150 MHz of centre error.
      - high
      - The lock condition includes the detector average. The chain also prints ``det_avg_mv`` and ``vctrl_lock_v``.
-     - chain ``lock_time``; the planted fault ``ota_mirror_open`` on ``ota_reach_typical``
+     - chain ``lock_time``; the planted fault ``ota_mirror_open`` on ``ota_acquisition_current``
    * - R7
      - The limiters were budgeted from 45 mV, but V2 at 1.75 GHz with L at -10 % is only about 34 mV. Unequal tone amplitudes at V2 then shift the detector average by about 40 mV.
      - medium
@@ -205,7 +205,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
    * - D5
      - A wake bench that first locks from a rail, sleeps and wakes is about 5.2 us at the 20 ps step, some 10 CPU-minutes alone, with CI already near 160 CPU-minutes.
      - medium
-     - The wake bench starts with en low and vctrl held 50 mV off the chain's lock point through the start switch, 2.2 us in all. The open-mirror fault moved from a chain run to ``ota_reach_typical``, one short ota_range run.
+     - The wake bench starts with en low and vctrl held 50 mV off the chain's lock point through the start switch, 2.0 us in all. The open-mirror fault moved from a chain run to ``ota_acquisition_current``, on the short hold_leak bench.
      - CI time and CPU in the README
    * - D6
      - The limiter's stages 2 and 3 are DC-coupled. With vcmi at vss only stage 1 turns off, its outputs rise to vdd, and the pairs of stages 2 and 3 are fully on: 2.63 mA a limiter at tt with en at 0.
