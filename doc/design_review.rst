@@ -232,3 +232,13 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - medium
      - Renamed ``start`` and ``anchor``. Every bench drives en and hold from a kit tie cell or buffer (``doc/notes/modes-bench-net-names.md``).
      - ``loop_phase_margin``; chain rows from VDD
+   * - D11
+     - A warm start from 50 mV above the lock point at ss_hot did not lock within the 1 us preamble (detector average -15.1 and -17.0 mV at its end, L at -10 and +10 %). The start-up hold released 5 ns after en, before the detector carried signal, so the timer counted its 200 ns through the dead time and the wake transient and left the loop on the 6 uA step with the detector at about -35 mV.
+     - high
+     - An RC on en holds the start-up hold for 85 to 170 ns after en, so the timer counts only once the front end is back. ``make wake`` then locks every corner, tank end and side within 1 us, the slowest in 0.904 us (``doc/notes/wake-slow-from-above.md``).
+     - ``wake_lock_time_typical``; ``make wake`` at every corner
+   * - M7
+     - With the switch to the filter capacitor in place the model did not lock at ss_cold (2.81 us, detector average 141 and 224 mV at the preamble's end). Its OTA gm was the tangent at zero current, where the switch near threshold flattens the curve (37.4 uS against 117.7 uS at tt).
+     - medium
+     - The OTA sub-deck takes gm as the secant from -20 to +20 mV. The model then locks at ss_cold in 1.73 and 1.82 us against 1.41 and 1.62 us on the transistors (``doc/notes/model-ota-switch-slope.md``).
+     - ``make hold-run`` at every corner; ``model_agreement``

@@ -145,7 +145,7 @@ XM511 waiting awake vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218
 * wake hold
 * After en rises the averages still sit near vdd, so the replica has headroom at
 * once and the timer would count its 200 ns while the detector is dead and then
-* through its wake transient. An RC on en keeps the hold for some 150 ns more.
+* through its wake transient. An RC on en keeps the hold for 85 to 170 ns more.
 XR9 en enslow vss sky130_fd_pr__res_high_po W=0.35 L=82 $ about 75 kohm
 XC8 enslow vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF
 XM512 asleep enslow vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

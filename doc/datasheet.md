@@ -2,7 +2,7 @@
 
 daufsk is a non-coherent FSK demodulator for SKY130 at 1.8 V. It takes a two-tone IF, 1.75 GHz for a 0 and 2.25 GHz for a 1, and delivers CMOS data at 200 Mb/s. It has been simulated at 400 Mb/s as well. The input drives a C1-L-C2 network whose output leads or lags its input by about 50 degrees with the tone. Two limiters square both sides of the network and a Gilbert cell multiplies them, so the detector output is positive for one tone and negative for the other, and a continuous-time slicer turns it into data.
 
-The network's centre drifts with process, temperature and the external inductor, so daufsk centres itself. An OTA integrates the averaged detector output onto a 20 pF filter capacitor, whose voltage (vctrl) tunes the varactor C2 until the two tones sit symmetrically about 90 degrees. With the recommended tank that happens at the tones' RMS frequency, 2.016 GHz. The OTA has two tail steps: 24 uA while the detector average is far from zero, to lock within 2 us, and 6 uA once it has stayed near zero for 200 ns, to ride through data with little ripple. No trim is needed.
+The network's centre drifts with process, temperature and the external inductor, so daufsk centres itself. An OTA integrates the averaged detector output onto a 20 pF filter capacitor, whose voltage (vctrl) tunes the varactor C2 until the two tones sit symmetrically about 90 degrees. With the recommended tank that happens at the tones' RMS frequency, 2.016 GHz. The OTA has two tail steps: 24 uA while the detector average is far from zero, to lock within 2 us, and 6 uA once it has stayed near zero for 200 ns, to ride through data with little ripple. No trim is needed. Two CMOS inputs set the mode. en at 0 powers daufsk down with the centre kept on the filter capacitor, so a packet after a short sleep needs only a 1 us preamble, and hold at 1 freezes the centering through a packet while data keeps flowing.
 
 ```
  inp/inn ──┬──────────────────────► limiter A ──► lo ──┐
@@ -22,8 +22,10 @@ The network's centre drifts with process, temperature and the external inductor,
 | inp, inn | input | IF input (V1), biased inside to half the supply through poly resistors. Drive it through a coupling capacitor |
 | lp, ln | analog | V2, held at 0 V DC inside. The tank inductor goes between them |
 | ibias | input | 50 uA into the master nfet diode |
+| en | input | CMOS, 1 runs the demodulator, 0 powers it down with vctrl kept |
+| hold | input | CMOS, 1 freezes the centering while the rest keeps running |
 | vctrl | analog | filter capacitor, for observation. Load it with no more than a probe |
-| dout | output | CMOS data, 1 for the 2.25 GHz tone |
+| dout | output | CMOS data, 1 for the 2.25 GHz tone, 0 in power-down |
 
 ## Operating conditions
 
@@ -36,30 +38,39 @@ The network's centre drifts with process, temperature and the external inductor,
 | Source level, peak differential behind 50 ohm and 20 pF a side | 30 | 60 | | mV |
 | Bias current | | 50 | | uA |
 | Tank inductor, differential, Q of 5 at 2.016 GHz | 5.4 | 6 | 6.6 | nH |
-| Longest run of one tone | | | 32 | bits |
+| Longest run of one tone, hold at 0 | | | 32 | bits |
 | Preamble of 1010 before data | 2 | | | us |
+| Preamble after a power-down of at most 1 ms | 1 | | | us |
+| Packet with hold at 1 | | | 1 | ms |
 | dout load | | one standard-cell input | | |
 
 The inductor's loss should be split as in the verification benches: a series resistance of w0 L/10 and a parallel resistance of 10 w0 L at 2.016 GHz. A constant Q centres the loop at the tones' RMS frequency. A parallel resistance alone centres it at their geometric mean, 1.984 GHz, which costs about 30 MHz of symmetry. The source level at the minimum is the stretch case of the model below.
 
 ## Electrical characteristics
 
-Over the locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), each with high R and C, and ff_cold (1.98 V, -40 C) with low R and C. Each chain figure is taken with the inductor 10 % low and 10 % high, from a discharged filter capacitor unless the row says VDD, with a 60 mV source and a 200 ns supply ramp. Typical is the mean of the tt runs. The limiter and the Gilbert cell are their capacitance-only extraction (extracted), the other blocks their schematics with estimated wire loads (schematic). Every figure in this table comes from the sign-off run that `.ci/run` made in a clean clone at revision 674a6a4 (`signoff run signoff/daufsk.toml`), written by `tclsh tcl/datasheet_table.tcl build/signoff/daufsk/spec/values.csv`.
+Over the locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), each with high R and C, and ff_cold (1.98 V, -40 C) with low R and C. Each chain figure is taken with the inductor 10 % low and 10 % high, from a discharged filter capacitor unless the row says VDD, with a 60 mV source and a 200 ns supply ramp. Typical is the mean of the tt runs. The limiter and the Gilbert cell are their capacitance-only extraction (extracted), the other blocks their schematics with estimated wire loads (schematic). Every figure in this table comes from the sign-off run that `.ci/run` made in a clean clone at revision 783db07 (`signoff run signoff/daufsk.toml`), written by `tclsh tcl/datasheet_table.tcl build/signoff/daufsk/spec/values.csv`. en is at 1 and hold at 0 in every chain run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Runs | Netlist |
 |---|---|---|---|---|---|---|---|
-| Supply current | over the PRBS7, L nominal | 9.374 | 9.374 | 9.374 | mA | 1 | extracted |
-| Lock time from 0 V | L at -10 and +10 % | 0.862 | 1.089 | 1.616 | us | 8 | extracted |
-| Lock time from VDD | L at +10 % | 1.083 | 1.209 | 1.434 | us | 4 | extracted |
-| Slicer-input eye, differential | PRBS7, 60 mV input | 535.1 | 644.9 | 792.4 | mV | 8 | extracted |
-| vctrl ripple, peak to peak | over the PRBS7 | 22.15 | 25.02 | 27.62 | mV | 8 | extracted |
-| vctrl ripple, peak to peak | PRBS7 and 31 ones | 51.92 | 61.59 | 71.65 | mV | 8 | extracted |
-| vctrl distance to either rail | over the PRBS7 | 0.5305 | 0.7967 | 0.9555 | V | 8 | extracted |
+| Supply current | over the PRBS7, L nominal | 9.369 | 9.369 | 9.369 | mA | 1 | extracted |
+| Lock time from 0 V | L at -10 and +10 % | 0.85 | 1.081 | 1.623 | us | 8 | extracted |
+| Lock time from VDD | L at +10 % | 1.057 | 1.2 | 1.464 | us | 4 | extracted |
+| Slicer-input eye, differential | PRBS7, 60 mV input | 534.8 | 644.1 | 792.2 | mV | 8 | extracted |
+| vctrl ripple, peak to peak | over the PRBS7 | 21.88 | 24.88 | 27.55 | mV | 8 | extracted |
+| vctrl ripple, peak to peak | PRBS7 and 31 ones | 51.35 | 61.26 | 71.41 | mV | 8 | extracted |
+| vctrl distance to either rail | over the PRBS7 | 0.5307 | 0.7969 | 0.9556 | V | 8 | extracted |
 | Bit errors over the PRBS7 | 60 mV input | 0 | 0 | 0 |  | 8 | extracted |
-| Centering loop phase margin | worse tail step | 78.36 | 82.39 | 83.84 | deg | 8 | extracted front end, schematic OTA |
-| Centre error from offsets | 40 mismatch samples at ss_cold | 0.3956 | - | 22.61 | MHz | 40 | extracted Gilbert cell, schematic OTA |
-| Time to tracking, quiet input | ff, 85 C | 181 | - | 181 | ns | 1 | schematic |
-| Coarse detector acquiring after a supply ramp | 200 ns and 20 us ramps, share of vdd | 0.9989 | 0.9993 | 0.9997 |  | 16 | schematic |
+| Centering loop phase margin | worse tail step | 76.37 | 82.35 | 83.8 | deg | 8 | extracted front end, schematic OTA |
+| Centre error from offsets | 40 mismatch samples at ss_cold | 2.056 | - | 24.7 | MHz | 40 | extracted Gilbert cell, schematic OTA |
+| Time to tracking, quiet input | ff, 85 C | 180.7 | - | 180.7 | ns | 1 | schematic |
+| Coarse detector acquiring after a supply ramp | 200 ns and 20 us ramps, share of vdd | 0.9987 | 0.9992 | 0.9997 |  | 16 | schematic |
+| Supply current in power-down | en at 0, bias current left out | 0.006257 | 0.01756 | 0.06629 | uA | 4 | extracted |
+| Supply current in power-down | en at 0, ff, 1.98 V, 85 C | 0.5807 | - | 0.5807 | uA | 1 | extracted |
+| Leakage into vctrl in power-down | en at 0, vctrl at 1.0 V | 2.165e-05 | 0.0001734 | 0.002057 | nA | 4 | extracted |
+| Leakage into vctrl with hold at 1 | detector at a full tone, vctrl at 1.0 V | 1.977e-05 | 0.0001966 | 0.001628 | nA | 4 | schematic |
+| Step on vctrl when en falls |  | 0.002873 | 0.03607 | 0.1047 | mV | 4 | extracted |
+| Step on vctrl when hold rises |  | 0.0138 | 0.0138 | 0.1401 | mV | 4 | schematic |
+| Lock after en rises | vctrl 50 mV above the lock point, 1 us preamble | 0.6317 | 0.6317 | 0.6317 | us | 1 | extracted |
 
 The blocks on their own at tt, limiter and Gilbert cell extracted:
 
@@ -71,16 +82,16 @@ The blocks on their own at tt, limiter and Gilbert cell extracted:
 | Detector output at 1.75 and 2.25 GHz | +340 and -326 mV | detector sweep, `make curves` |
 | Detector zero with vctrl at the typical lock point | 2018.7 MHz | detector sweep, `make curves` |
 | Tuning gain at lock | 1140 MHz/V | varactor sweep, `make curves` |
-| Slicer delay at 80 mV | 0.23 ns | slicer bench, within the `model` bench |
+| Slicer delay at 80 mV | 0.25 ns | slicer bench, within the `model` bench |
 | Input-referred noise at limiter A's and limiter B's inputs, near 2 GHz | 3.8 and 4.2 nV/rtHz | `.noise` of the network with both limiters, tank and source resistors, within the `model` bench |
 
 ## Typical curves
 
-The control voltage from each rail at every corner, from the sign-off run above. The dashed line is the end of the preamble. Runs from VDD use the inductor 10 % high, the harder pairing for that rail.
+The control voltage from each rail at every corner, from the sign-off run at revision 674a6a4, before the modes, which moved the chain's figures by at most 0.04 us and 0.4 mV. The dashed line is the end of the preamble. Runs from VDD use the inductor 10 % high, the harder pairing for that rail.
 
 ![vctrl from 0 V and from VDD at every corner](plots/vctrl_corners.png)
 
-The slicer-input eye over the PRBS7 at tt with the nominal inductor, and at the worst corner, ff_cold with the inductor 10 % high (sign-off run above):
+The slicer-input eye over the PRBS7 at tt with the nominal inductor, and at the worst corner, ff_cold with the inductor 10 % high (the same run at 674a6a4):
 
 ![eye at tt](plots/eye_tt_lerr_0.png)
 
@@ -161,11 +172,37 @@ The model's eye agrees within 5 % at every locked corner but ff_cold, where it r
 
 ## Start-up
 
-The supply may ramp in 200 ns to 20 us, with the bias current present or rising with the supply. A start-up hold keeps the coarse detector acquiring until its comparators have headroom, and it comes up acquiring at every corner after both ramps (at least 0.999 of vdd on its acquire output). From a discharged filter capacitor the loop locks within 1.616 us (ss_cold, L +10 %), and from VDD within 1.434 us (ss_hot). Data sent before lock may be wrong, which is why the packet starts with 2 us of 1010.
+The supply may ramp in 200 ns to 20 us, with the bias current present or rising with the supply. A start-up hold keeps the coarse detector acquiring until its comparators have headroom, and it comes up acquiring at every corner after both ramps (at least 0.999 of vdd on its acquire output). From a discharged filter capacitor the loop locks within 1.623 us (ss_cold, L +10 %), and from VDD within 1.464 us (ss_hot), in the sign-off run at revision 783db07. Data sent before lock may be wrong, which is why the packet starts with 2 us of 1010.
+
+## Power-down, wake and hold
+
+en at 0 powers daufsk down. Every current stops but the bias current into ibias, which keeps the master diode on so that nbias stays charged. The limiter and Gilbert pairs are turned off at their gates (vcmi and vbl to vss, and the limiter cascodes through vcas), the OTA, comparator, start-up, slicer and pfet reference tails by series switches, and the RF-CF and vcm1 dividers are opened. dout is low. The filter capacitor is cut off from the OTA by a transmission gate of standard-threshold devices, so vctrl keeps the centre. hold at 1 opens the same gate while everything else runs, so the centering freezes and dout stays valid. The MAC sets hold once the preamble is over and clears it at the end of the packet.
+
+| Parameter | Conditions | Worst | Limit | Unit |
+|---|---|---|---|---|
+| Supply current in power-down, bias current left out | every locked corner | 0.066 (ss_hot) | 1 | uA |
+| Supply current in power-down, bias current left out | ff, 1.98 V, 85 C | 0.58 | 10 | uA |
+| dout in power-down | every locked corner | 0.000012 (ss_hot) | 0.1 | V |
+| Leakage into vctrl, en at 0, vctrl at 1.0 V | every locked corner and ff at 85 C | 0.0021 (ss_hot) | 1 | nA |
+| Leakage into vctrl, hold at 1, detector at a full tone, vctrl at 1.0 V | every locked corner and ff at 85 C | 0.0020 (ff at 85 C) | 1 | nA |
+| Step on vctrl when en falls | every locked corner | 0.10 (ff_cold) | 5 | mV |
+| Step on vctrl when hold rises | every locked corner | 0.14 (ff_cold) | 5 | mV |
+| Tails back after en rises, detector common mode within 10 % | every locked corner | 79 (ss_cold) | | ns |
+| OTA current through the closed switch while acquiring, vctrl at 1.0 V | every locked corner | 21.4 (ss_cold, sourcing) | at least 18 | uA |
+| Lock after en rises, vctrl 50 mV off the lock point, 1 us preamble | every locked corner, L at -10 and +10 %, both sides | 0.904 (ss_hot, L +10 %, from above) | 1 | us |
+| Bit errors over the PRBS7 after a warm start | the same 16 runs | 0 | 0 | |
+
+The power-down figures come from the sign-off run at revision 783db07 (the powerdown bench on the whole chain with the limiter and the Gilbert cell extracted, the hold_leak bench on the OTA's schematic). The OTA's current comes from the hold_leak bench at every locked corner on revision 3d4a18d, and the warm start from `make wake` on revision 691733c, 16 runs with the limiter and the Gilbert cell extracted. The sign-off run holds the warm start at tt, from 50 mV above the lock point with L at +10 %, where it locks in 0.632 us.
+
+The leakage figures sit at the simulator's floor (gmin puts about 1 pA per volt on every junction), and the library that the sign-off loads has no n-well to substrate diode for the varactor's well on vctrl. The kit's card for that diode gives well under 1e-20 A for the varactor wells even at 85 C, an estimate that leaves the switch and the junctions on the node as the only leakage. We therefore specify the sleep from the 1 nA limit rather than from the simulated pA: at 1 nA the 20 pF filter capacitor moves by 50 mV in 1 ms, and a warm start from 50 mV off the lock point locks within the 1 us preamble. A power-down of up to 1 ms is followed by the short preamble. After a longer one, or after a supply ramp, the packet starts with the 2 us preamble.
+
+Warm start. When en rises the tails come back in 30 to 80 ns. The coarse detector's start-up hold is held for 85 to 170 ns more by an RC on en (ff_cold to ss_hot, a hand deck of the bias block and the OTA), so the timer counts its 200 ns of acquisition only once the detector carries signal. The loop then tracks from where it stopped.
+
+Hold. With hold at 1, runs of one tone no longer move the centre, so the 32-bit limit on runs of one tone applies only with hold at 0. With hold at 1 the packet length is bounded by the leakage alone, 1 ms at the 1 nA limit as for a power-down. The real-number model gives zero errors over a PRBS7, 1000 ones and a PRBS7 with hold set after the preamble at every locked corner with L at -10 % and +10 % (`make hold-run` on the circuits of revision fc7338d), and so do the transistors at tt with the nominal tank, where vctrl moved by 0.17 mV over the 1000 ones (`make hold-chain` on revision fc7338d, limiter and Gilbert cell extracted).
 
 ## Runs of one tone
 
-While it tracks, a run of one tone drives the OTA at its tracking slew for as long as it lasts. daufsk tolerates runs of up to 32 equal bits of either tone (160 ns at 200 Mb/s), which covers a PRBS31 payload, with vctrl within 82 to 89 mV peak to peak and no bit errors at ff_cold, the worst corner (`make run-length`, revision 74d9d49, extracted). Runs of 56 bits still gave no errors but moved vctrl by 124 to 131 mV. Longer runs need a line code.
+With hold at 0, a run of one tone drives the OTA at its tracking slew for as long as it lasts. daufsk tolerates runs of up to 32 equal bits of either tone (160 ns at 200 Mb/s), which covers a PRBS31 payload, with vctrl within 82 to 89 mV peak to peak and no bit errors at ff_cold, the worst corner (`make run-length`, revision 74d9d49, extracted). Runs of 56 bits still gave no errors but moved vctrl by 124 to 131 mV. Longer runs need a line code or hold at 1.
 
 ## Crossed corners
 
@@ -173,11 +210,11 @@ The locked corners pair slow transistors with high R and C and fast ones with lo
 
 ## Mismatch
 
-The centre error from the Gilbert cell's and the OTA's offsets was run on 40 fixed-seed mismatch samples at ss_cold (`offset` bench, the extracted Gilbert cell and the schematic OTA, in the sign-off run above). The worst sample is 22.6 MHz against 50 MHz. There is no trim.
+The centre error from the Gilbert cell's and the OTA's offsets was run on 40 fixed-seed mismatch samples at ss_cold (`offset` bench, the extracted Gilbert cell and the schematic OTA, in the sign-off run above). The worst sample is 24.7 MHz against 50 MHz, at revision 783db07. The RF-CF dividers' power-down switches are drawn as two devices, so the run sees their mismatch too. There is no trim.
 
 ## Layout
 
-The limiters and the Gilbert cell are drawn in Magic from the kit's device generators, with common-centroid input pairs, and are clean in the kit's KLayout deck and Magic's rules and match their schematics. The limiter is 3216 um2 and the Gilbert cell 2537 um2. The bias, discriminator, OTA and slicer are not drawn yet.
+The limiters and the Gilbert cell are drawn in Magic from the kit's device generators, with common-centroid input pairs, and are clean in the kit's KLayout deck and Magic's rules and match their schematics. The limiter is 3216 um2 and the Gilbert cell 2537 um2. The limiter's cascode gates come out on their own pin (vcas), which the bias block drives to vdd, and to vss in power-down. The bias, discriminator, OTA and slicer are not drawn yet.
 
 ![limiter layout](plots/layout_limiter.png)
 

@@ -17,4 +17,4 @@ The post (`benches/hold_chain_post.tcl`) counts bit errors over everything after
 
 These come from `make hold-chain` (the hold_chain bench at tt with lerr=0) on revision fc7338d. The limiter and the Gilbert cell were extracted and the OTA, bias, slicer and discriminator were schematic, as in the chain.
 
-With hold at 0 the loop tolerates runs of up to 32 bits (see the note on the longest run of one tone). With hold at 1, vctrl moved by 0.1 mV when hold rose and then stood still within 0.44 mV, while the detector's 200 ns average sat at -342 mV over the run, a full tone. A drift of 0.17 mV in 5 us on the 20 pF node is about 0.7 pA, far inside the 1 nA budget of the leakage row.
+With hold at 0 the loop tolerates runs of up to 32 bits (see the note on the longest run of one tone). With hold at 1, vctrl moved by 0.1 mV when hold rose and then stood still within 0.44 mV, while the detector's 200 ns average sat at -342 mV over the run, a full tone. The movement is a settling, not a leakage. vctrl (averaged over 10 ns) fell by 0.076 mV from 2.3 to 3.0 us, by 0.037 mV from 4 to 5 us and by 0.014 mV from 6 to 7 us, and stood within 0.015 mV from 7 to 8.2 us, where a leakage would move it at a steady rate. The hold_leak bench puts the leakage at pA.

@@ -24,6 +24,6 @@ These figures come from `make wake` on revision fc7338d and the hand run of its 
 
 ## Fix
 
-The start-up hold now waits for an RC on en as well (75 kohm of res_high_po and a 2 pF MIM, squared by two inverters), so it stays on for some 150 ns after en rises. The timer then counts its 200 ns of acquisition once the detector carries signal and is past most of its wake transient, and from above the loop closes most of the 50 mV at the acquisition step before it hands over. After a supply ramp the replica still releases later than the RC, so the start-up figures do not move (release 64.5 ns after the ramp at tt, against 64.3 ns).
+The start-up hold now waits for an RC on en as well (75 kohm of res_high_po and a 2 pF MIM, squared by two inverters), so it stays on for 85 ns (ff_cold) to 170 ns (ss_hot) after en rises, 119 ns at tt, in a hand deck of the bias block and the OTA with en through a kit buffer. The timer then counts its 200 ns of acquisition once the detector carries signal and is past most of its wake transient, and from above the loop closes most of the 50 mV at the acquisition step before it hands over. After a supply ramp the replica still releases later than the RC, so the start-up figures do not move (release 64.5 ns after the ramp at tt, against 64.3 ns).
 
 `make wake` on revision 691733c then locks from above at ss_hot in 0.842 us (L at -10 %) and 0.904 us (L at +10 %), and every other run within 0.65 us (see the note on the warm start). The margin at ss_hot from above is still only 0.1 us. Two other fixes were not tried: holding the timer reset until the swing is back, which needs a swing detector in the OTA, and a narrower near window, which also sets the long-run ripple and the run-length tolerance.
