@@ -50,7 +50,7 @@ Our own rows, in the same run:
 
 The start-up, time-to-tracking and phase-margin rows simulate the OTA as a schematic (the loop bench takes the front end from the extraction). The model rows come from the real-number model, whose parameters the same run takes from the block benches at tt. The rows of power-down, hold and the warm start are in the section on the modes below. Every row that the sign-off run of revision 73b3b97 also had stayed within 0.04 us of lock and 0.4 mV of eye and ripple on the transistors, and within 1.1 mV on the model, except where the modes changed the circuit: the phase margin at ss_cold fell from 78.4 to 76.4 degrees, because the switch to the filter capacitor sits near threshold there, and the worst mismatch sample moved from 22.6 to 24.7 MHz, because the RF-CF dividers' switches are drawn with mismatch of their own, which draws a new set of samples.
 
-The planted faults each fail their row in the same run: an open OTA mirror leaves the OTA sourcing where it should sink (-53 uA against at least 18 uA, on the hold_leak bench at tt, from revision 3d4a18d on; at 783db07 it failed ota_range), RF-CF capacitors drawn ten times too large read 39.3 degrees of phase margin, the OTA's tracking tail drawn at the boost device's width gives the model 160.2 mV of vctrl over the 31 ones, and the switch's gate taken from hold without its inversion lets the OTA drive 25 uA into vctrl with hold at 1.
+The planted faults each fail their row in the same run: an open OTA mirror leaves the OTA sourcing where it should sink (-79.6 uA against at least 18 uA at ss_hot on the hold_leak bench, in the clean-clone run at 683c76d; at 783db07 the fault was aimed at an ota_range row), RF-CF capacitors drawn ten times too large read 39.3 degrees of phase margin, the OTA's tracking tail drawn at the boost device's width gives the model 160.2 mV of vctrl over the 31 ones, and the switch's gate taken from hold without its inversion lets the OTA drive 25 uA into vctrl with hold at 1.
 
 The drawn blocks are signed off on their own by `signoff run signoff/limiter.toml` and `signoff run signoff/gilbert.toml`, which `make check` runs first, on the same extraction at the four corners. Both are clean in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS. A swapped pair of fingers in the Gilbert cell's common-centroid row, planted as a fault, fails LVS.
 
@@ -84,7 +84,7 @@ The drawn limiter (three stages left to right, input MIMs and bias resistors on 
 
 en at 0 stops every current but the 50 uA into ibias, which keeps the master diode on and nbias charged, so the tails come back within tens of ns. The limiter and Gilbert pairs are turned off at their gates: vcmi and vbl go to vss, and the limiters' cascode gates, which now have a port of their own (vcas), go to vss as well, because the limiter's stages 2 and 3 are DC-coupled and would stay on. The OTA, comparator, start-up, slicer and pfet reference tails have series switches, the RF-CF dividers are opened at the bottom and the vcm1 divider at both ends. Every CMOS gate inside keeps a defined level, the coarse detector's start-up hold keeps the timer acquiring, and dout is low.
 
-The OTA reaches the filter capacitor through a transmission gate of standard-threshold devices at L=0.5, which opens when en is 0 or hold is 1. No low-threshold device touches vctrl, so the centre is kept through a power-down and through a packet with hold at 1. When en rises, the tails return, the start-up hold stays on for 85 to 170 ns more through an RC on en, so that the timer counts its 200 ns only once the detector carries signal, and the loop tracks from where it stopped. A packet after a power-down therefore needs a preamble of 1 us instead of 2 us.
+The OTA reaches the filter capacitor through a transmission gate of standard-threshold devices at L=0.5, which opens when en is 0 or hold is 1. No low-threshold device touches vctrl, so the centre is kept through a power-down and through a packet with hold at 1. When en rises, the tails return, the start-up hold stays on for 85 to 170 ns more through an RC on en, so that the timer counts its 200 ns only once the detector carries signal, and the loop tracks from where it stopped. A packet after a power-down of up to 1 ms therefore needs a preamble of 1 us instead of 2 us.
 
 | Mode figure | Limit | Worst | Where |
 |---|---|---|---|
@@ -117,7 +117,7 @@ The simulator, Magic, Netgen, KLayout, the SKY130 kit under `PDK_ROOT` and the `
     make chain    # the whole chain at typical with the nominal tank
     make check    # the Tcl tests, the layouts, then the sign-off of the limiter, the Gilbert cell and the chain
 
-A clean clone of revision 783db07 beside the project, with an empty HOME and nothing else running on the 8-core machine, passed `.ci/run` in 22.9 minutes and 125.4 CPU-minutes (user plus system, from `/usr/bin/time`), within the specification's 30 minutes and our own aim of 150 CPU-minutes. The modes added the powerdown and hold_leak benches at five corners (about 10 s of CPU a run), one warm start at tt, a hold run on the model and a planted fault on the hold logic. The open-mirror fault no longer reruns a whole 2.82 us chain but a short bench, and the model's block benches run the two new benches too. Before the modes, clean clones of 674a6a4 and 22838c2 took 30.0 and 30.7 minutes and 164.3 and 162.8 CPU-minutes. The note on CI with the modes has the details. The chain, offset and loop transients run the trapezoidal rule at a 20 ps step, and a chain run alone at tt, with the limiter and the Gilbert cell extracted, takes about 5.6 minutes of CPU (the note on the chain's step).
+Clean clones of revisions 783db07 and 683c76d beside the project, with an empty HOME and nothing else running on the 8-core machine, passed `.ci/run` in 22.9 and 22.9 minutes and 125.4 and 120.7 CPU-minutes (user plus system, from `/usr/bin/time`), within the specification's 30 minutes and our own aim of 150 CPU-minutes. The second adds the OTA's acquisition-current row, and every other worst figure agrees with the first to four digits. The modes added the powerdown and hold_leak benches at five corners (about 10 s of CPU a run), one warm start at tt, a hold run on the model and a planted fault on the hold logic. The open-mirror fault no longer reruns a whole 2.82 us chain but a short bench, and the model's block benches run the two new benches too. Before the modes, clean clones of 674a6a4 and 22838c2 took 30.0 and 30.7 minutes and 164.3 and 162.8 CPU-minutes. The note on CI with the modes has the details. The chain, offset and loop transients run the trapezoidal rule at a 20 ps step, and a chain run alone at tt, with the limiter and the Gilbert cell extracted, takes about 5.6 minutes of CPU (the note on the chain's step).
 
 `make wake` runs the warm start at every locked corner with L at -10 % and +10 % and vctrl 50 mV either side of the lock point, `make hold-chain` the transistors with hold at 1 through a PRBS7, 1000 ones and a PRBS7 at tt (8.3 us of transient, which stays out of CI), and `make hold-run` the same packet on the model at every locked corner.
 

@@ -4,4 +4,4 @@ The modes added work to CI: the powerdown and hold_leak benches at the four lock
 
 The open-mirror fault had rerun a whole 2.82 us chain to its end, some 10 CPU-minutes when it shares the machine. It now fails the OTA's acquisition current on the hold_leak bench, which runs in seconds.
 
-A clean clone of revision 783db07 with an empty HOME and nothing else running passed `.ci/run` in 1374.7 s (22.9 minutes) and 7463.9 s of user and 57.5 s of system CPU (125.4 CPU-minutes). The daufsk sign-off spent 937 s on its rows and 219 s on its four faults. Clean clones before the modes took 30.0 and 30.7 minutes and 164.3 and 162.8 CPU-minutes. Moving the fault off the chain saves about 10 CPU-minutes. We did not measure where the rest of the difference comes from, and runs that share the cores slow each other down by different amounts from one run to the next.
+A clean clone of revision 783db07 with an empty HOME and nothing else running passed `.ci/run` in 1374.7 s (22.9 minutes) and 7463.9 s of user and 57.5 s of system CPU (125.4 CPU-minutes). The daufsk sign-off spent 937 s on its rows and 219 s on its four faults. A clean clone of 683c76d, which moves the open-mirror fault to the OTA's acquisition current on the hold_leak bench, took 1375.2 s and 7182.1 s of user and 61.8 s of system CPU (120.7 CPU-minutes), with 889 s on the rows and 216 s on the faults. Clean clones before the modes took 30.0 and 30.7 minutes and 164.3 and 162.8 CPU-minutes. Moving the fault off the chain saves about 10 CPU-minutes. We did not measure where the rest of the difference comes from, and runs that share the cores slow each other down by different amounts from one run to the next.
