@@ -37,13 +37,7 @@ proc wake::main {} {
     set start [expr {$lock + $offset}]
 
     # The cells come from the netlist, so the top level goes in without its includes.
-    set handle [open [file join $root spice daufsk.spice] r]
-    set top [read $handle]
-    close $handle
-    if {![regexp {(?w)^\.subckt daufsk .*?^\.ends daufsk} $top subckt]} {
-        error "wake: spice/daufsk.spice holds no daufsk subcircuit"
-    }
-    set body [join [list $subckt \
+    set body [join [list [model_params::top_level] \
         ".param lerr=$lerr" \
         ".param vstart=[format %.4f $start]" \
         ".param wake=${pattern::wake_start_ns}n" \
