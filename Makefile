@@ -8,7 +8,7 @@ RUN_BITS := 1111111111111111111111111111111
 LAYOUTS := limiter gilbert
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all stimulus test chain check signoff layout limiter varactor ota-range gilbert slicer bias blocks varactor-nqs crossings plots clean
+.PHONY: all stimulus test chain check signoff layout limiter varactor ota-range gilbert slicer bias blocks varactor-nqs crossings crossings-chain stretch-chain plots clean
 .PHONY: model model-params model-rate chain-400 ber curves
 
 all: stimulus test
@@ -82,12 +82,33 @@ varactor-nqs:
 
 # block benches at the crossings of the ranges, recorded in doc/notes
 # ota_range gets each crossing's own temperature, since its row sets 85 C
-CROSSINGS := ss_cold_high_vdd:-40 ff_hot_low_vdd:85 ff_hot:85 ff_cold_high_rc:-40 ss_cold_low_rc:-40 ss_hot_low_rc:85 tt_high_rc:27 tt_low_rc:27
+CROSSINGS := ss_cold_high_vdd:-40 ff_hot_low_vdd:85 ff_hot:85 ff_cold_high_rc:-40 ss_cold_low_rc:-40 ss_hot_low_rc:85 tt_high_rc:27 tt_low_rc:27 \
+  sf_cold_low_vdd:-40 fs_cold_low_vdd:-40 sf_hot_high_vdd:85 fs_hot_high_vdd:85
 crossings:
 	for crossing in $(CROSSINGS); do corner=$${crossing%%:*}; temp=$${crossing#*:}; \
 	  $(SIGNOFF) sim benches/crossings.toml bias limiter gilbert slicer startup --corner $$corner --out build/crossings/$$corner || exit 1; \
 	  $(SIGNOFF) sim benches/crossings.toml ota_range --corner $$corner --at temp=$$temp --out build/crossings/$$corner-ota || exit 1; \
 	  $(SIGNOFF) sim benches/crossings.toml varactor --corner $$corner --at lerr=-0.1,0.1 --out build/crossings/$$corner-varactor || exit 1; done
+
+# the chain at every crossing, L at -10 % from 0 V and +10 % from VDD, all at once.
+# Each run names its crossing's own supply and temperature, or the rows that set
+# 1.62 V and 85 C at ff_cold would add a run at those values to every crossing.
+CHAIN_CROSSINGS := ss_cold_high_vdd:1.98:-40 ff_hot_low_vdd:1.62:85 ff_hot:1.98:85 ff_cold_high_rc:1.98:-40 \
+  ss_cold_low_rc:1.62:-40 ss_hot_low_rc:1.62:85 tt_high_rc:1.8:27 tt_low_rc:1.8:27 \
+  sf_cold_low_vdd:1.62:-40 fs_cold_low_vdd:1.62:-40 sf_hot_high_vdd:1.98:85 fs_hot_high_vdd:1.98:85
+crossings-chain: stimulus
+	pids=; for crossing in $(CHAIN_CROSSINGS); do set -- $$(echo $$crossing | tr : ' '); \
+	  for start in -0.1:0:from-0v 0.1:1:from-vdd; do lerr=$${start%%:*}; rest=$${start#*:}; \
+	    $(SIGNOFF) sim benches/crossings.toml chain --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	      --at lerr=$$lerr --at start_high=$${rest%%:*} --out build/crossings-chain/$$1-$${rest#*:} \
+	      > build/crossings-chain-$$1-$${rest#*:}.log 2>&1 & pids="$$pids $$!"; done; done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	grep -h '^chain ' build/crossings-chain-*.log; test $$failed = 0
+
+# the chain at every locked corner, 30 mV at the input, L at -15 % from 0 V and +15 % from VDD
+stretch-chain: stimulus
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt,ss_cold,ss_hot,ff_cold --at lerr=-0.15 --at start_high=0 --at amp=0.03 --out build/stretch-chain/from-0v
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt,ss_cold,ss_hot,ff_cold --at lerr=0.15 --at start_high=1 --at amp=0.03 --out build/stretch-chain/from-vdd
 
 clean:
 	rm -rf build spec
@@ -101,13 +122,15 @@ model-params:
 	$(SIGNOFF) sim $(CONFIG) model_params --corner tt --out build/model-params/tt
 	cp $$(find build/model-params/tt -name daufsk_params.svh | head -n 1) tests/cases/model_params_tt.svh
 
-# 400 Mb/s on the model at every corner, and on the transistors at typical
+# 400 Mb/s on the model at every corner; chain-400 runs the transistors at every
+# corner, L at -10 % from 0 V and +10 % from VDD
 model-rate:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) model_run --corner $$corner \
 	  --at lerr=-0.1,0.1 --at bit_ns=2.5 --out build/model-rate/$$corner || exit 1; done
 
 chain-400: $(STIMULUS_400)
-	$(SIGNOFF) sim $(CONFIG) chain_400 --corner tt --at lerr=-0.1,0.1 --out build/chain-400
+	$(SIGNOFF) sim $(CONFIG) chain_400 --corner tt,ss_cold,ss_hot,ff_cold --at lerr=-0.1 --at start_high=0 --out build/chain-400/from-0v
+	$(SIGNOFF) sim $(CONFIG) chain_400 --corner tt,ss_cold,ss_hot,ff_cold --at lerr=0.1 --at start_high=1 --out build/chain-400/from-vdd
 
 $(STIMULUS_400): tcl/stimulus.tcl tcl/pattern.tcl
 	tclsh tcl/stimulus.tcl --bit-ns 2.5 $@ $(RUN_BITS)

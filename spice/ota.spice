@@ -17,8 +17,12 @@ CWfilterp filterp vss 20f $ estimated wire
 CWfiltern filtern vss 20f $ estimated wire
 
 * input pair and mirror
-XM1 mirror filterp tail vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ L=4 for gain, DIBL holds L=1 near 100
-XM2 drive filtern tail vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* W/L=20 keeps the pair near weak inversion at 12 uA a side, where W/L=5 left it
+* moderately inverted with a linear range near +-190 mV at its gates. The preamble's
+* detector average is often below that, so the loop never slewed at its 24 uA. L=2
+* and not shorter, since the output conductance sets the systematic offset.
+XM1 mirror filterp tail vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XM2 drive filtern tail vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ lvt keeps XM1 out of triode at ss_cold
 XM4 drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XM94 mirror en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror off in power-down
