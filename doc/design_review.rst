@@ -245,12 +245,12 @@ The plan was reviewed before any circuit existed, by reading it against the spec
    * - E1
      - At ff, 1.62 V, 85 C, low R and C, L -10 % from 0 V, the detector's preamble average is 165 mV against 444 mV at tt, so the OTA input stays inside the pair's linear range and the loop never slews at 24 uA. vctrl approaches its lock point with a time constant near 0.4 us, and the lock reads 1.934 us with the detector average at 14.35 mV against the 15 mV threshold.
      - high
-     - The pair was W=20 L=4, moderately inverted at 12 uA a side with a linear range near +-190 mV at its gates, so the same shortfall slowed ss_cold with L at +10 % (1.623 us). It is now W=40 L=2 with the same gate area, near weak inversion, which halves the linear range and raises the transconductance about 2.5 times. A steered boost was built and run in four versions and not kept, because its lagged end overshot and left the loop tracking with a residual (``doc/notes/ota-acquisition-slew.md``). Below a detector average of about 150 mV the approach is still linear, not at full current.
+     - The pair was W=20 L=4, moderately inverted at 12 uA a side with a linear range near +-190 mV at its gates, so the same shortfall slowed ss_cold with L at +10 % (1.623 us). It is now W=80 L=4, near weak inversion, which halves the linear range and raises the transconductance about 2.5 times, and the RF-CF dividers are halved to 7.5 and 22.5 kohm for its larger gates. A steered boost was built and run in four versions and not kept, because its lagged end overshot and left the loop tracking with a residual (``doc/notes/ota-acquisition-slew.md``). Below a detector average of about 150 mV the approach is still linear, not at full current.
      - ``lock_time_hot_low_r`` and ``detector_residual_hot_low_r``; ``lock_time_margin`` and ``lock_time_margin_from_vdd``; ``make crossings-chain``
    * - E2
      - At fs, 1.98 V, 85 C, L +10 % from VDD, vctrl stands still at 0.687 V from 1.9 to 2.0 us with the detector average at -13.4 mV, and the lock reads 1.867 us with 1.6 mV to spare. The OTA reaches 0.37 V there, so this is the five-transistor OTA's systematic offset, which grows with the distance between vctrl and the mirror's diode node.
      - high
-     - Not mended. The residual there is -13.7 mV on the current OTA (lock 1.549 us). Three sizings of the mirror and the pair, a lower divider and a second RF-CF pole left it above 12 mV, and a larger mirror made it worse in the chain while it made the held-output offset better, so part of it is dynamic (``doc/notes/ota-static-error.md``). It stands in ``signoff/pending``. The locked corners and the hot low-R crossing hold 7.5 mV.
+     - Reduced, not mended. With the pair at W=80 L=4 the residual there is -11.8 mV (lock 1.542 us), and at ff, 1.98 V, 85 C, low R and C, -14.0 mV (lock 1.797 us), where d3efcaf did not lock (-24.3 mV). Mirror and pair sizes, a lower divider and a second RF-CF pole left it above 10 mV, and a larger mirror made it worse in the chain while it made the held-output offset better, so part of it is dynamic (``doc/notes/ota-static-error.md``). It stands in ``signoff/pending``. The locked corners and the hot low-R crossing hold 7.5 mV.
      - ``detector_residual`` and ``detector_residual_from_vdd`` at every locked corner; ``detector_residual_hot_low_r``; ``make crossings-chain``
    * - L1
      - Steered boost: a one-shot pass still overshoots by slew times the 70 ns lag, about 84 mV of vctrl and -130 mV of average at 2 V/V, near the far window, and a far trip would re-arm it.
@@ -275,7 +275,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
    * - L5
      - 1.2 V/us is not assured: 18 uA on 20 pF +11.5 % gives 0.81 V/us, and the filter switch conducts poorly at ss_cold, a possible cause of the 0.82 V/us seen there.
      - medium
-     - The switch passes 21.4 uA at ss_cold with vctrl at 1.0 V, and the slow slew came from the pair's linear range: with the pair in weak inversion ss_cold slews at 1.1 V/us.
+     - The switch passes 21.4 uA at ss_cold with vctrl at 1.0 V, and the slow slew came from the pair's linear range: with the pair near weak inversion ss_cold slews at 1.1 V/us.
      - ``ota_acquisition_current``; ``lock_time_margin``
    * - L6
      - Halving the mirror's output conductance alone cannot reach 7.5 mV at fs, 1.98 V, 85 C.
@@ -315,5 +315,5 @@ The plan was reviewed before any circuit existed, by reading it against the spec
    * - L13
      - Cheaper alternative: a second RF-CF pole would cut the preamble's ripple at the OTA's input and give the pair its transconductance back.
      - low
-     - Run: 20 kohm and 0.5 pF at the pair's gates slowed the final approach at ss_cold (1.616 and 1.55 us against 1.475 and 1.285 us) and moved the residual at fs by 1.4 mV, so it was not kept.
+     - Run with a W=40 L=2 pair: 20 kohm and 0.5 pF at the pair's gates slowed the final approach at ss_cold (1.616 and 1.55 us against 1.475 and 1.285 us) and moved the residual at fs by 1.4 mV, so it was not kept.
      - the runs of ``doc/notes/ota-acquisition-slew.md``

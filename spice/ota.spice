@@ -2,13 +2,13 @@
 .subckt ota vdd vss detp detn vctrl nbias en hold
 
 * RF-CF dividers
-XR1 detp filterp vss sky130_fd_pr__res_high_po W=1.41 L=63.83 $ 15 over 45 kohm, ratio 0.74
-XR2 filterp bottomp vss sky130_fd_pr__res_high_po W=1.41 L=193.89
-XC1 filterp vss sky130_fd_pr__cap_mim_m3_1 W=12.3 L=12.3 $ 10 ns together with the pair's gates
-XR3 detn filtern vss sky130_fd_pr__res_high_po W=1.41 L=63.83
-XR4 filtern bottomn vss sky130_fd_pr__res_high_po W=1.41 L=193.89
+XR1 detp filterp vss sky130_fd_pr__res_high_po W=1.41 L=31.92 $ 7.5 over 22.5 kohm, ratio 0.75, low enough for the pair's gates
+XR2 filterp bottomp vss sky130_fd_pr__res_high_po W=1.41 L=96.95
+XC1 filterp vss sky130_fd_pr__cap_mim_m3_1 W=12.3 L=12.3 $ some 15 ns together with the pair's gates
+XR3 detn filtern vss sky130_fd_pr__res_high_po W=1.41 L=31.92
+XR4 filtern bottomn vss sky130_fd_pr__res_high_po W=1.41 L=96.95
 * Open in power-down, where both detector outputs sit at vdd and each divider
-* would draw 30 uA through the Gilbert loads. Some 200 ohm against 45 kohm, and
+* would draw 60 uA through the Gilbert loads. Some 200 ohm against 22.5 kohm, and
 * drawn as two devices so that the offset bench sees their mismatch.
 XM92 bottomp en vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM93 bottomn en vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -19,10 +19,11 @@ CWfiltern filtern vss 20f $ estimated wire
 * input pair and mirror
 * W/L=20 keeps the pair near weak inversion at 12 uA a side, where W/L=5 left it
 * moderately inverted with a linear range near +-190 mV at its gates. The preamble's
-* detector average is often below that, so the loop never slewed at its 24 uA. L=2
-* and not shorter, since the output conductance sets the systematic offset.
-XM1 mirror filterp tail vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XM2 drive filtern tail vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* detector average is often below that, so the loop never slewed at its 24 uA. L=4
+* holds the systematic offset at the hot fast corners, where vctrl sits far below the
+* mirror's diode.
+XM1 mirror filterp tail vss sky130_fd_pr__nfet_01v8 W=80 L=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XM2 drive filtern tail vss sky130_fd_pr__nfet_01v8 W=80 L=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ lvt keeps XM1 out of triode at ss_cold
 XM4 drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XM94 mirror en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror off in power-down

@@ -31,15 +31,16 @@ With the faults mended, steering slewed at 1.1 to 1.2 V/us everywhere and halved
 
 ## A pair in weak inversion
 
-The pair is now W=40 L=2, an inversion coefficient near 1.3 at 12 uA a side, with the same gate area. Its linear range is about half the old one, so it switches fully once the detector average passes roughly 150 mV, and inside that its transconductance is about 2.5 times the old one. The same chain runs on that OTA alone, and with two variants that we also ran:
+The pair is now W=80 L=4, an inversion coefficient near 1.3 at 12 uA a side. Its linear range is about half the old one, so it switches fully once the detector average passes roughly 150 mV, and inside that its transconductance is about 2.5 times the old one. Its gates are four times larger, so the RF-CF dividers went from 15 and 45 kohm to 7.5 and 22.5 kohm to keep the RF-CF pole near 15 ns, which loads the Gilbert cell with 60 uA more in all and takes about 5 % off the eye. The same chain runs on that OTA and on the variants we ran on the way (lock in us, with the residual average where it matters):
 
-| Case | d3efcaf | pair 40/2 | pair 40/2, mirror 32/4 | pair 40/2, second RF-CF pole |
-|---|---|---|---|---|
-| ff, 1.62 V, 85 C, low R and C, L -10 % | 1.934 | 1.165 | 1.156 | 1.154 |
-| ss_cold, L -10 % | 1.406 | 1.475 | 1.506 | 1.616 |
-| ss_cold, L +10 % | 1.623 | 1.285 | 1.281 | 1.55 |
-| fs, 1.98 V, 85 C, L +10 % from VDD | 1.867 (73b3b97) | 1.549 (-13.7 mV) | no lock (-15.8 mV) | 1.447 (-12.3 mV) |
+| Case | d3efcaf | pair 80/4, 7.5 and 22.5 kohm (now) | pair 40/2 | pair 40/2, mirror 32/4 | pair 40/2, second RF-CF pole | pair 80/4, 15 and 45 kohm |
+|---|---|---|---|---|---|---|
+| ff, 1.62 V, 85 C, low R and C, L -10 % | 1.934 | 1.163 | 1.165 | 1.156 | 1.154 | 1.143 |
+| ss_cold, L -10 % | 1.406 | 1.222 | 1.475 | 1.506 | 1.616 | 1.554 |
+| ss_cold, L +10 % | 1.623 | 1.206 | 1.285 | 1.281 | 1.55 | 1.459 |
+| fs, 1.98 V, 85 C, L +10 % from VDD | 1.867 (-13.4 mV, 73b3b97) | 1.542 (-11.8 mV) | 1.549 (-13.7 mV) | no lock (-15.8 mV) | 1.447 (-12.3 mV) | 1.458 (-10.8 mV) |
+| ff, 1.98 V, 85 C, low R and C, L +10 % from VDD | no lock (-24.3 mV) | 1.797 (-14.0 mV) | no lock (-15.6 mV) | no lock (-16.3 mV) | | 1.593 (-12.6 mV) |
 
-The second pole (20 kohm and 0.5 pF at the pair's gates, the reviewer's cheaper alternative) and the longer mirror each slowed the final approach at ss_cold, so neither was kept. With the mirror at 32/4, a divider of 0.70 instead of 0.75 slowed ss_cold further (1.633 and 1.459 us) and gained 1.3 mV at fs, and a pair of 30/2 with that divider gave 1.644 and 1.535 us at ss_cold and 1.38 us at the crossing.
+The W=40 L=2 pair came first and was committed on its own, but at ff, 1.98 V, 85 C from VDD it could not lock: its shorter channel added to the OTA's systematic offset (the note on the static error), and L=4 took 1.6 to 3 mV of it back. With 15 and 45 kohm the slower RF-CF let the loop overshoot at ss_cold, so the dividers were halved. The second pole and the longer mirror each slowed the final approach at ss_cold as well. With the mirror at 32/4, a divider of 0.70 instead of 0.75 slowed ss_cold further (1.633 and 1.459 us) and gained 1.3 mV at fs, and a pair of 30/2 with that divider gave 1.644 and 1.535 us at ss_cold and 1.38 us at the crossing.
 
-At ss_cold with L at +10 % the loop now slews at 1.1 V/us with the average at 170 to 220 mV, and at the hot low-R crossing at 1.3 to 1.6 V/us while the average exceeds about 150 mV. Below that the approach is linear, so the loop does not slew at its full current all the way to the near window's 40 mV. The sign-off run gives every corner's figures; the README and the crossed-corners note have them.
+At ss_cold with L at +10 % the loop now slews at about 1.1 V/us from the start, and at the hot low-R crossing at 1.3 to 1.6 V/us while the average exceeds about 150 mV. Below that the approach is linear, so the loop does not slew at its full current all the way in to the near window's 40 mV. The sign-off run gives every corner's figures, and the crossed-corners note the crossings.
