@@ -105,10 +105,17 @@ crossings-chain: stimulus
 	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
 	grep -h '^chain ' build/crossings-chain-*.log; test $$failed = 0
 
-# the chain at every locked corner, 30 mV at the input, L at -15 % from 0 V and +15 % from VDD
+# the chain at every locked corner, 30 mV at the input, L at -15 % from 0 V and +15 %
+# from VDD, all at once, each naming its corner's own supply and temperature as above
+LOCKED := tt:1.8:27 ss_cold:1.62:-40 ss_hot:1.62:85 ff_cold:1.98:-40
 stretch-chain: stimulus
-	$(SIGNOFF) sim $(CONFIG) chain --corner tt,ss_cold,ss_hot,ff_cold --at lerr=-0.15 --at start_high=0 --at amp=0.03 --out build/stretch-chain/from-0v
-	$(SIGNOFF) sim $(CONFIG) chain --corner tt,ss_cold,ss_hot,ff_cold --at lerr=0.15 --at start_high=1 --at amp=0.03 --out build/stretch-chain/from-vdd
+	pids=; for locked in $(LOCKED); do set -- $$(echo $$locked | tr : ' '); \
+	  for start in -0.15:0:from-0v 0.15:1:from-vdd; do lerr=$${start%%:*}; rest=$${start#*:}; \
+	    $(SIGNOFF) sim $(CONFIG) chain --corner $$1 --at vdd=$$2 --at temp=$$3 --at amp=0.03 \
+	      --at lerr=$$lerr --at start_high=$${rest%%:*} --out build/stretch-chain/$$1-$${rest#*:} \
+	      > build/stretch-chain-$$1-$${rest#*:}.log 2>&1 & pids="$$pids $$!"; done; done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	grep -h '^chain ' build/stretch-chain-*.log; test $$failed = 0
 
 clean:
 	rm -rf build spec

@@ -100,35 +100,36 @@ destroy
 
 * current at full imbalance against the held output, each tail step
 * Below about 0.4 V the output device leaves saturation and then conducts from the tail,
-* so the OTA sources current into vctrl whatever its input.
-echo "level_points = 18"
-echo "level_step_v = 0.1"
+* so the OTA sources current into vctrl whatever its input. The curve bends sharply
+* there, so the levels are 50 mV apart.
+echo "level_points = 35"
+echo "level_step_v = 0.05"
 alter vstep dc = $supplyv
 alter vdiff dc = 0.5
-dc vout 0 1.7 0.1
-foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+dc vout 0 1.7 0.05
+foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34
   let value = i(vout)[$n]
   echo "source_acq_$n = $&value"
 end
 destroy
 alter vdiff dc = -0.5
-dc vout 0 1.7 0.1
-foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+dc vout 0 1.7 0.05
+foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34
   let value = i(vout)[$n]
   echo "sink_acq_$n = $&value"
 end
 destroy
 alter vstep dc = 0
 alter vdiff dc = 0.5
-dc vout 0 1.7 0.1
-foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+dc vout 0 1.7 0.05
+foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34
   let value = i(vout)[$n]
   echo "source_track_$n = $&value"
 end
 destroy
 alter vdiff dc = -0.5
-dc vout 0 1.7 0.1
-foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+dc vout 0 1.7 0.05
+foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34
   let value = i(vout)[$n]
   echo "sink_track_$n = $&value"
 end
@@ -137,8 +138,8 @@ destroy
 * capacitance on vctrl against its level, filter capacitor, varactor and OTA output
 alter vstep dc = $supplyv
 alter vdiff dc = 0
-foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
-  let level = 0.1 * $n
+foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34
+  let level = 0.05 * $n
   alter vout dc = $&level
   ac lin 1 100k 100k
   let value = -imag(i(vout)) / (2 * pi * 100e3)

@@ -28,30 +28,30 @@
 `define DAUFSK_GIL_RIPPLE_V 0.196025 // gilbert: ripple_mv
 `define DAUFSK_GIL_DRIVE_V 0.5 // gilbert: twice .param loamp
 `define DAUFSK_GIL_POLE_HZ 4.44017e+08 // gilbert step: settling of the period average after a phase step
-`define DAUFSK_OTA_DIVIDER 0.739382 // ota_range: divider_ratio
-`define DAUFSK_OTA_RFCF_POLE_HZ 1.73488e+07 // ota_range: rfcf_pole_mhz
-`define DAUFSK_OTA_OFFSET_V (-0.00256672) // OTA sub-deck: detector level for zero current, tracking
-`define DAUFSK_OTA_I_ACQ_A 2.46135e-05 // OTA sub-deck: current at a detector output of +-0.5 V, acquiring
-`define DAUFSK_OTA_I_TRACK_A 6.08805e-06 // OTA sub-deck: current at a detector output of +-0.5 V, tracking
-`define DAUFSK_OTA_GM_ACQ_S 0.000117349 // OTA sub-deck: slope of the current against the detector output over +-20 mV, acquiring
-`define DAUFSK_OTA_GM_TRACK_S 4.323e-05 // OTA sub-deck: slope of the current against the detector output over +-20 mV, tracking
-`define DAUFSK_OTA_C_F 2.14755e-11 // OTA sub-deck, output held at each level: capacitance at 100 kHz at the lock point
-`define DAUFSK_OTA_LEVEL_POINTS 18 // OTA sub-deck, output held at each level: level_points
-`define DAUFSK_OTA_LEVEL_STEP_V 0.1 // OTA sub-deck, output held at each level: level_step_v, from 0 V
-`define DAUFSK_OTA_SOURCE_ACQ 5.16286, 2.91819, 1.49562, 1.07103, 1.03052, 1.02533, 1.02176, 1.018, 1.0137, 1.00356, 0.992622, 0.991098, 0.987243, 0.976602, 0.951445, 0.887753, 0.73658, 0.448461 // OTA sub-deck, output held at each level: current at +0.5 V over OTA_I_ACQ_A
-`define DAUFSK_OTA_SINK_ACQ 3.18245, 1.33229, (-0.00299478), (-0.734024), (-0.95342), (-0.995088), (-1.00507), (-1.00689), (-1.0072), (-1.00732), (-1.00738), (-1.00739), (-1.00744), (-1.00769), (-1.00779), (-1.00787), (-1.00795), (-1.00806) // OTA sub-deck, output held at each level: current at -0.5 V over OTA_I_ACQ_A
-`define DAUFSK_OTA_SOURCE_TRACK 18.8077, 9.34275, 3.23639, 1.25271, 1.0535, 1.03879, 1.03285, 1.02715, 1.02126, 1.01476, 1.00204, 0.998945, 0.99454, 0.986927, 0.975279, 0.952798, 0.887951, 0.651192 // OTA sub-deck, output held at each level: current at +0.5 V over OTA_I_TRACK_A
-`define DAUFSK_OTA_SINK_TRACK 13.3345, 6.2886, 1.47578, (-0.597832), (-0.947238), (-0.986748), (-0.996322), (-0.997702), (-0.997848), (-0.997917), (-0.99796), (-0.997978), (-0.99807), (-0.998129), (-0.998178), (-0.998226), (-0.998272), (-0.998325) // OTA sub-deck, output held at each level: current at -0.5 V over OTA_I_TRACK_A
-`define DAUFSK_OTA_C_LEVEL_F 1.90661e-11, 1.92232e-11, 1.95152e-11, 2.00328e-11, 2.05477e-11, 2.05609e-11, 2.04875e-11, 2.06549e-11, 2.09931e-11, 2.14427e-11, 2.18862e-11, 2.2224e-11, 2.24457e-11, 2.25752e-11, 2.26513e-11, 2.26984e-11, 2.27314e-11, 2.27762e-11 // OTA sub-deck, output held at each level: capacitance at 100 kHz with the discriminator, no RF
-`define DAUFSK_OTA_VCTRL_LOW_V 0.200835 // ota_range: vctrl_low
-`define DAUFSK_OTA_VCTRL_HIGH_V 1.7736 // ota_range: vctrl_high
-`define DAUFSK_COARSE_TAU_ACQ_S 1.07007e-07 // OTA sub-deck: average settling, acquiring
-`define DAUFSK_COARSE_TAU_TRACK_S 6.28852e-07 // OTA sub-deck: average settling, tracking
-`define DAUFSK_COARSE_NEAR_V 0.0378327 // ota_range: window_pos_mv and window_neg_mv
-`define DAUFSK_COARSE_FAR_V 0.196026 // ota_range: leave_pos_mv and leave_neg_mv
-`define DAUFSK_COARSE_TIMER_S 1.98231e-07 // ota_range: track_ns
-`define DAUFSK_COARSE_RELEASE_S 2.64113e-07 // ota_range: release_ns after the ramp's 99.9 % point
+`define DAUFSK_OTA_DIVIDER 0.732066 // ota_range: divider_ratio
+`define DAUFSK_OTA_RFCF_POLE_HZ 1.39739e+07 // ota_range: rfcf_pole_mhz
+`define DAUFSK_OTA_OFFSET_V (-0.00254363) // OTA sub-deck: detector level for zero current, tracking
+`define DAUFSK_OTA_I_ACQ_A 2.49476e-05 // OTA sub-deck: current at a detector output of +-0.5 V, acquiring
+`define DAUFSK_OTA_I_TRACK_A 6.13143e-06 // OTA sub-deck: current at a detector output of +-0.5 V, tracking
+`define DAUFSK_OTA_GM_ACQ_S 0.000173212 // OTA sub-deck: slope of the current against the detector output over +-20 mV, acquiring
+`define DAUFSK_OTA_GM_TRACK_S 5.08482e-05 // OTA sub-deck: slope of the current against the detector output over +-20 mV, tracking
+`define DAUFSK_OTA_C_F 2.15316e-11 // OTA sub-deck, output held at each level: capacitance at 100 kHz at the lock point
+`define DAUFSK_OTA_LEVEL_POINTS 35 // OTA sub-deck, output held at each level: level_points
+`define DAUFSK_OTA_LEVEL_STEP_V 0.05 // OTA sub-deck, output held at each level: level_step_v, from 0 V
+`define DAUFSK_OTA_SOURCE_ACQ 10.9019, 8.20848, 5.80942, 3.81149, 2.34094, 1.4899, 1.1514, 1.05642, 1.03368, 1.02779, 1.02524, 1.02338, 1.02159, 1.01975, 1.01785, 1.01582, 1.01357, 1.01077, 1.00311, 0.994725, 0.992436, 0.991554, 0.990901, 0.989594, 0.987029, 0.982792, 0.976282, 0.966333, 0.950805, 0.926017, 0.886398, 0.824901, 0.734487, 0.609618, 0.44672 // OTA sub-deck, output held at each level: current at +0.5 V over OTA_I_ACQ_A
+`define DAUFSK_OTA_SINK_ACQ 8.49032, 6.19899, 4.14405, 2.37069, 0.941698, (-0.0703278), (-0.639869), (-0.87703), (-0.957319), (-0.9848), (-0.996441), (-1.00264), (-1.00587), (-1.00702), (-1.00732), (-1.00742), (-1.00747), (-1.00751), (-1.00753), (-1.00755), (-1.00756), (-1.00757), (-1.00757), (-1.00758), (-1.0076), (-1.00768), (-1.00774), (-1.00777), (-1.0078), (-1.00782), (-1.00785), (-1.00787), (-1.0079), (-1.00792), (-1.00795) // OTA sub-deck, output held at each level: current at -0.5 V over OTA_I_ACQ_A
+`define DAUFSK_OTA_SOURCE_TRACK 42.9331, 31.8022, 21.8623, 13.491, 7.17253, 3.32575, 1.67943, 1.1907, 1.07305, 1.04655, 1.03933, 1.03573, 1.03277, 1.02993, 1.02707, 1.02417, 1.02119, 1.01809, 1.0147, 1.01025, 1.00198, 0.999965, 0.998913, 0.997169, 0.994522, 0.991096, 0.986917, 0.981801, 0.975259, 0.966276, 0.952712, 0.929903, 0.887585, 0.805123, 0.650315 // OTA sub-deck, output held at each level: current at +0.5 V over OTA_I_TRACK_A
+`define DAUFSK_OTA_SINK_TRACK 35.0907, 25.9122, 17.7327, 10.7671, 5.31703, 1.70031, (-0.100846), (-0.737572), (-0.917896), (-0.966858), (-0.983088), (-0.991115), (-0.995707), (-0.99744), (-0.997775), (-0.997866), (-0.997913), (-0.997949), (-0.997978), (-0.998001), (-0.998019), (-0.998029), (-0.998037), (-0.998067), (-0.998127), (-0.998158), (-0.998186), (-0.99821), (-0.998235), (-0.998257), (-0.99828), (-0.998305), (-0.998327), (-0.99835), (-0.998376) // OTA sub-deck, output held at each level: current at -0.5 V over OTA_I_TRACK_A
+`define DAUFSK_OTA_C_LEVEL_F 1.45591e-11, 1.5272e-11, 1.582e-11, 1.6248e-11, 1.66965e-11, 1.72802e-11, 1.81302e-11, 1.94463e-11, 2.07732e-11, 2.16271e-11, 2.13893e-11, 2.08869e-11, 2.06778e-11, 2.06599e-11, 2.07366e-11, 2.08729e-11, 2.10543e-11, 2.12678e-11, 2.14978e-11, 2.17267e-11, 2.1938e-11, 2.2118e-11, 2.22716e-11, 2.23985e-11, 2.24951e-11, 2.25684e-11, 2.26241e-11, 2.26666e-11, 2.26994e-11, 2.2725e-11, 2.27453e-11, 2.27618e-11, 2.27761e-11, 2.27914e-11, 2.28169e-11 // OTA sub-deck, output held at each level: capacitance at 100 kHz with the discriminator, no RF
+`define DAUFSK_OTA_VCTRL_LOW_V 0.245632 // ota_range: vctrl_low
+`define DAUFSK_OTA_VCTRL_HIGH_V 1.78002 // ota_range: vctrl_high
+`define DAUFSK_COARSE_TAU_ACQ_S 9.58057e-08 // OTA sub-deck: average settling, acquiring
+`define DAUFSK_COARSE_TAU_TRACK_S 6.18231e-07 // OTA sub-deck: average settling, tracking
+`define DAUFSK_COARSE_NEAR_V 0.0382274 // ota_range: window_pos_mv and window_neg_mv
+`define DAUFSK_COARSE_FAR_V 0.197729 // ota_range: leave_pos_mv and leave_neg_mv
+`define DAUFSK_COARSE_TIMER_S 2.02071e-07 // ota_range: track_ns
+`define DAUFSK_COARSE_RELEASE_S 2.53708e-07 // ota_range: release_ns after the ramp's 99.9 % point
 `define DAUFSK_SLICER_DELAY_S 2.53156e-10 // slicer: delay_80_ns
 `define DAUFSK_SLICER_OFFSET_V 0.000535563 // slicer sub-deck: input threshold, inp - inn
-`define DAUFSK_VCTRL_LEAK_A 1.9656e-13 // hold_leak: leak_hold_na, above powerdown's leak_pd_na of 0.0001678, out of vctrl
-`define DAUFSK_WAKE_RECOVER_S 4.9226e-08 // powerdown: recover_ns
+`define DAUFSK_VCTRL_LEAK_A 1.96462e-13 // hold_leak: leak_hold_na, above powerdown's leak_pd_na of 0.00013, out of vctrl
+`define DAUFSK_WAKE_RECOVER_S 4.9288e-08 // powerdown: recover_ns
