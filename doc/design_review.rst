@@ -266,7 +266,7 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - Steered boost: a warm start 50 mV off the lock point leaves the window where the detector gain exceeds about 0.8 V/V, and the pass ends about as far past lock.
      - medium
      - Steering was not kept. The warm start on the kept OTA runs the pair alone.
-     - ``wake_lock_time_typical``; ``make wake`` was not run again
+     - ``wake_lock_time_typical``; ``make wake`` on 51c2f3b, every corner within 0.653 us
    * - L4
      - Steered boost: latch state on a supply ramp is undefined, and a transient at the start-up release could spend the pass.
      - medium

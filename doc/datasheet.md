@@ -48,29 +48,29 @@ The inductor's loss should be split as in the verification benches: a series res
 
 ## Electrical characteristics
 
-Over the locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), each with high R and C, and ff_cold (1.98 V, -40 C) with low R and C. Each chain figure is taken with the inductor 10 % low and 10 % high, from a discharged filter capacitor unless the row says VDD, with a 60 mV source and a 200 ns supply ramp. Typical is the mean of the tt runs. The limiter and the Gilbert cell are their capacitance-only extraction (extracted), the other blocks their schematics with estimated wire loads (schematic). Every figure in this table comes from the sign-off run that `.ci/run` made in a clean clone at revision 783db07 (`signoff run signoff/daufsk.toml`), written by `tclsh tcl/datasheet_table.tcl build/signoff/daufsk/spec/values.csv`. en is at 1 and hold at 0 in every chain run.
+Over the locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), each with high R and C, and ff_cold (1.98 V, -40 C) with low R and C. Each chain figure is taken with the inductor 10 % low and 10 % high, from a discharged filter capacitor unless the row says VDD, with a 60 mV source and a 200 ns supply ramp. Typical is the mean of the tt runs. The limiter and the Gilbert cell are their capacitance-only extraction (extracted), the other blocks their schematics with estimated wire loads (schematic). Every figure in this table comes from the sign-off run that `.ci/run` made in a clean clone at revision 51c2f3b (`signoff run signoff/daufsk.toml`), written by `tclsh tcl/datasheet_table.tcl build/signoff/daufsk/spec/values.csv`. en is at 1 and hold at 0 in every chain run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Runs | Netlist |
 |---|---|---|---|---|---|---|---|
-| Supply current | over the PRBS7, L nominal | 9.369 | 9.369 | 9.369 | mA | 1 | extracted |
-| Lock time from 0 V | L at -10 and +10 % | 0.85 | 1.081 | 1.623 | us | 8 | extracted |
-| Lock time from VDD | L at +10 % | 1.057 | 1.2 | 1.464 | us | 4 | extracted |
-| Slicer-input eye, differential | PRBS7, 60 mV input | 534.8 | 644.1 | 792.2 | mV | 8 | extracted |
-| vctrl ripple, peak to peak | over the PRBS7 | 21.88 | 24.88 | 27.55 | mV | 8 | extracted |
-| vctrl ripple, peak to peak | PRBS7 and 31 ones | 51.35 | 61.26 | 71.41 | mV | 8 | extracted |
-| vctrl distance to either rail | over the PRBS7 | 0.5307 | 0.7969 | 0.9556 | V | 8 | extracted |
+| Supply current | over the PRBS7, L nominal | 9.414 | 9.414 | 9.414 | mA | 1 | extracted |
+| Lock time from 0 V | L at -10 and +10 % | 0.727 | 0.8755 | 1.222 | us | 8 | extracted |
+| Lock time from VDD | L at +10 % | 0.983 | 1.075 | 1.226 | us | 4 | extracted |
+| Slicer-input eye, differential | PRBS7, 60 mV input | 509.5 | 609.7 | 749.9 | mV | 8 | extracted |
+| vctrl ripple, peak to peak | over the PRBS7 | 24.57 | 28.93 | 35.01 | mV | 8 | extracted |
+| vctrl ripple, peak to peak | PRBS7 and 31 ones | 56.3 | 66.42 | 76.99 | mV | 8 | extracted |
+| vctrl distance to either rail | over the PRBS7 | 0.5325 | 0.7946 | 0.95 | V | 8 | extracted |
 | Bit errors over the PRBS7 | 60 mV input | 0 | 0 | 0 |  | 8 | extracted |
-| Centering loop phase margin | worse tail step | 76.37 | 82.35 | 83.8 | deg | 8 | extracted front end, schematic OTA |
-| Centre error from offsets | 40 mismatch samples at ss_cold | 2.056 | - | 24.7 | MHz | 40 | extracted Gilbert cell, schematic OTA |
-| Time to tracking, quiet input | ff, 85 C | 180.7 | - | 180.7 | ns | 1 | schematic |
-| Coarse detector acquiring after a supply ramp | 200 ns and 20 us ramps, share of vdd | 0.9987 | 0.9992 | 0.9997 |  | 16 | schematic |
-| Supply current in power-down | en at 0, bias current left out | 0.006257 | 0.01756 | 0.06629 | uA | 4 | extracted |
-| Supply current in power-down | en at 0, ff, 1.98 V, 85 C | 0.5807 | - | 0.5807 | uA | 1 | extracted |
-| Leakage into vctrl in power-down | en at 0, vctrl at 1.0 V | 2.165e-05 | 0.0001734 | 0.002057 | nA | 4 | extracted |
-| Leakage into vctrl with hold at 1 | detector at a full tone, vctrl at 1.0 V | 1.977e-05 | 0.0001966 | 0.001628 | nA | 4 | schematic |
-| Step on vctrl when en falls |  | 0.002873 | 0.03607 | 0.1047 | mV | 4 | extracted |
-| Step on vctrl when hold rises |  | 0.0138 | 0.0138 | 0.1401 | mV | 4 | schematic |
-| Lock after en rises | vctrl 50 mV above the lock point, 1 us preamble | 0.6317 | 0.6317 | 0.6317 | us | 1 | extracted |
+| Centering loop phase margin | worse tail step | 71.34 | 80.76 | 82.54 | deg | 8 | extracted front end, schematic OTA |
+| Centre error from offsets | 40 mismatch samples at ss_cold | 1.779 | - | 25.44 | MHz | 40 | extracted Gilbert cell, schematic OTA |
+| Time to tracking, quiet input | ff, 85 C | 182.2 | - | 182.2 | ns | 1 | schematic |
+| Coarse detector acquiring after a supply ramp | 200 ns and 20 us ramps, share of vdd | 0.9989 | 0.9993 | 0.9997 |  | 16 | schematic |
+| Supply current in power-down | en at 0, bias current left out | 0.006037 | 0.01179 | 0.03519 | uA | 4 | extracted |
+| Supply current in power-down | en at 0, ff, 1.98 V, 85 C | 0.5798 | - | 0.5798 | uA | 1 | extracted |
+| Leakage into vctrl in power-down | en at 0, vctrl at 1.0 V | 2.105e-05 | 0.00013 | 0.002433 | nA | 4 | extracted |
+| Leakage into vctrl with hold at 1 | detector at a full tone, vctrl at 1.0 V | 1.977e-05 | 0.0001965 | 0.001628 | nA | 4 | schematic |
+| Step on vctrl when en falls |  | 0.001312 | 0.04995 | 0.1337 | mV | 4 | extracted |
+| Step on vctrl when hold rises |  | 0.01528 | 0.02376 | 0.1554 | mV | 4 | schematic |
+| Lock after en rises | vctrl 50 mV above the lock point, 1 us preamble | 0.4427 | 0.4427 | 0.4427 | us | 1 | extracted |
 
 The blocks on their own at tt, limiter and Gilbert cell extracted:
 
@@ -87,7 +87,7 @@ The blocks on their own at tt, limiter and Gilbert cell extracted:
 
 ## Typical curves
 
-The control voltage from each rail at every corner, from the sign-off run at revision 674a6a4, before the modes, which moved the chain's figures by at most 0.04 us and 0.4 mV. The dashed line is the end of the preamble. Runs from VDD use the inductor 10 % high, the harder pairing for that rail.
+The control voltage from each rail at every corner, from the sign-off run at revision 674a6a4, before the modes and before the OTA's input pair was widened. The modes moved the chain's figures by at most 0.04 us and 0.4 mV, but the wider pair took up to 0.4 us off the lock and about 5 % off the eye, so these curves show the older, slower approach. They were not redrawn, because `make plots` needs gnuplot and every run of `make curves` and `make ber`, which were not repeated. The dashed line is the end of the preamble. Runs from VDD use the inductor 10 % high, the harder pairing for that rail.
 
 ![vctrl from 0 V and from VDD at every corner](plots/vctrl_corners.png)
 
@@ -130,16 +130,18 @@ The sensitivity for a ratio of 1e-3 is 17 mV, the first level below it (15 mV gi
 
 daufsk also runs at 400 Mb/s with the same tones (a modulation index of 1.25) and no change to the circuit. The packet keeps its 2 us of 1010 (800 bits), then PRBS7 and 31 ones.
 
-On the transistors at tt, limiter and Gilbert cell extracted (`make chain-400`, revision 674a6a4):
+On the transistors at every locked corner, limiter and Gilbert cell extracted, L at -10 % from 0 V and +10 % from VDD (`make chain-400`, revision 98f147e):
 
-| Figure | Limit at 200 Mb/s | L -10 % | L +10 % |
-|---|---|---|---|
-| Lock time from 0 V | at most 2 us | 1.116 us | 1.018 us |
-| Bit errors over the PRBS7 | 0 | 0 | 0 |
-| Slicer-input eye | at least 80 mV | 572.1 mV | 555.6 mV |
-| vctrl ripple over the PRBS7 | at most 100 mV | 12.9 mV | 13.2 mV |
-| vctrl ripple with the 31 ones | at most 100 mV | 31.2 mV | 31.7 mV |
-| vctrl margin to either rail | at least 0.2 V | 0.772 V | 0.830 V |
+| Corner, start | Lock | Errors | Eye | Ripple | Ripple with 31 ones | Margin |
+|---|---|---|---|---|---|---|
+| tt, -10 % from 0 V | 0.943 us | 0 | 537 mV | 15.6 mV | 34.3 mV | 0.773 V |
+| tt, +10 % from VDD | 1.053 us | 0 | 527 mV | 16.0 mV | 35.0 mV | 0.827 V |
+| ss_cold, -10 % from 0 V | 1.220 us | 0 | 676 mV | 14.9 mV | 30.8 mV | 0.536 V |
+| ss_cold, +10 % from VDD | 1.153 us | 0 | 661 mV | 14.9 mV | 31.1 mV | 0.676 V |
+| ss_hot, -10 % from 0 V | 1.088 us | 0 | 634 mV | 12.9 mV | 28.8 mV | 0.698 V |
+| ss_hot, +10 % from VDD | 1.194 us | 0 | 618 mV | 13.8 mV | 28.9 mV | 0.688 V |
+| ff_cold, -10 % from 0 V | 0.841 us | 0 | 430 mV | 18.7 mV | 40.1 mV | 0.852 V |
+| ff_cold, +10 % from VDD | 0.971 us | 0 | 417 mV | 19.4 mV | 41.0 mV | 0.958 V |
 
 On the model at every locked corner (`make model-rate`, revision 5ced994), each corner's parameters from its own block benches:
 
@@ -154,7 +156,7 @@ On the model at every locked corner (`make model-rate`, revision 5ced994), each 
 | ff_cold, -10 % | 1.304 us | 0 | 288 mV | 12.6 mV | 29.9 mV | 0.845 V |
 | ff_cold, +10 % | 1.127 us | 0 | 287 mV | 12.4 mV | 33.1 mV | 0.971 V |
 
-Every 200 Mb/s row holds at 400 Mb/s in both. The ripple halves, since one-sided runs last half as long. The eye shrinks, by 12 to 13 % on the transistors and by about a quarter on the model, which reads low at 400 Mb/s as it does at ff_cold. The block that limits it is the discriminator with the external tank: its time constant Q/(pi fc), about 0.71 ns at tt (Q of 4.5 from the varactor sweep), leaves e^(-1.25/0.71), about 17 %, of a phase step unsettled at the bit centre, against 3 % at 200 Mb/s. The Gilbert cell's output pole (442 MHz, 0.36 ns) leaves 3 %, and the slicer's 0.23 ns delay only shifts the sampling point. A faster rate would need a lower tank Q, which costs detector slope.
+Every 200 Mb/s row holds at 400 Mb/s in both. The ripple halves, since one-sided runs last half as long. The eye shrinks, by 10 to 18 % on the transistors (most at ff_cold) and by about a quarter on the model, which reads low at 400 Mb/s as it does at ff_cold. The block that limits it is the discriminator with the external tank: its time constant Q/(pi fc), about 0.71 ns at tt (Q of 4.5 from the varactor sweep), leaves e^(-1.25/0.71), about 17 %, of a phase step unsettled at the bit centre, against 3 % at 200 Mb/s. The Gilbert cell's output pole (442 MHz, 0.36 ns) leaves 3 %, and the slicer's 0.23 ns delay only shifts the sampling point. A faster rate would need a lower tank Q, which costs detector slope.
 
 ## The model
 
@@ -162,17 +164,26 @@ A real-number model of the chain in SystemVerilog (`model/`, run in Icarus) carr
 
 | Figure | Model | Transistors |
 |---|---|---|
-| Eye | 624.8 mV | 648.2 mV |
-| Eye error, model against transistors | 3.6 % (limit 15 %) | |
-| Lock time from 0 V | 1.325 us | 1.035 us |
-| vctrl ripple over the PRBS7 | 24.2 mV | 25.0 mV |
-| Bit errors at 30 mV with L at -15 % (from 0 V) and +15 % (from VDD) | 0 | not run |
+| Eye | 626.3 mV | 613.1 mV |
+| Eye error, model against transistors | 2.2 % (limit 15 %) | |
+| Lock time from 0 V | 1.098 us | 0.848 us |
+| vctrl ripple over the PRBS7 | 25.6 mV | 29.3 mV |
+| Bit errors at 30 mV with L at -15 % (from 0 V) and +15 % (from VDD) | 0 | 0 at every locked corner (`make stretch-chain`) |
+
+The stretch case runs on the transistors too, as a record: 30 mV at the source, L at -15 % from 0 V and +15 % from VDD, limiter and Gilbert cell extracted (`make stretch-chain`, revision 98f147e):
+
+| Corner | Lock, -15 % from 0 V and +15 % from VDD | Errors | Eye | Ripple with 31 ones | Margin |
+|---|---|---|---|---|---|
+| tt | 1.067 and 1.111 us | 0 and 0 | 490 and 489 mV | 59.8 and 63.7 mV | 0.697 and 0.791 V |
+| ss_cold | 1.274 and 1.175 us | 0 and 0 | 739 and 715 mV | 56.7 and 58.2 mV | 0.483 and 0.701 V |
+| ss_hot | 1.312 and 1.293 us | 0 and 0 | 543 and 532 mV | 49.4 and 52.4 mV | 0.613 and 0.650 V |
+| ff_cold | 0.915 and 1.007 us | 0 and 0 | 434 and 435 mV | 70.8 and 75.3 mV | 0.782 and 0.927 V |
 
 The model's eye agrees within 5 % at every locked corner but ff_cold, where it reads about a quarter low, and its lock is up to a third late. The late lock comes from the first microsecond after the supply ramp, where the bias is still settling, which the model leaves out. The low eye at ff_cold is not explained yet. Both err on the safe side.
 
 ## Start-up
 
-The supply may ramp in 200 ns to 20 us, with the bias current present or rising with the supply. A start-up hold keeps the coarse detector acquiring until its comparators have headroom, and it comes up acquiring at every corner after both ramps (at least 0.999 of vdd on its acquire output). From a discharged filter capacitor the loop locks within 1.623 us (ss_cold, L +10 %), and from VDD within 1.464 us (ss_hot), in the sign-off run at revision 783db07. Data sent before lock may be wrong, which is why the packet starts with 2 us of 1010.
+The supply may ramp in 200 ns to 20 us, with the bias current present or rising with the supply. A start-up hold keeps the coarse detector acquiring until its comparators have headroom, and it comes up acquiring at every corner after both ramps (at least 0.999 of vdd on its acquire output). From a discharged filter capacitor the loop locks within 1.222 us (ss_cold, L -10 %), and from VDD within 1.226 us (ss_hot), in the sign-off run at revision 51c2f3b. Data sent before lock may be wrong, which is why the packet starts with 2 us of 1010.
 
 ## Power-down, wake and hold
 
@@ -180,19 +191,19 @@ en at 0 powers daufsk down. Every current stops but the bias current into ibias,
 
 | Parameter | Conditions | Worst | Limit | Unit |
 |---|---|---|---|---|
-| Supply current in power-down, bias current left out | every locked corner | 0.066 (ss_hot) | 1 | uA |
+| Supply current in power-down, bias current left out | every locked corner | 0.035 (ss_hot) | 1 | uA |
 | Supply current in power-down, bias current left out | ff, 1.98 V, 85 C | 0.58 | 10 | uA |
 | dout in power-down | every locked corner | 0.000012 (ss_hot) | 0.1 | V |
-| Leakage into vctrl, en at 0, vctrl at 1.0 V | every locked corner and ff at 85 C | 0.0021 (ss_hot) | 1 | nA |
+| Leakage into vctrl, en at 0, vctrl at 1.0 V | every locked corner and ff at 85 C | 0.0024 (ss_hot) | 1 | nA |
 | Leakage into vctrl, hold at 1, detector at a full tone, vctrl at 1.0 V | every locked corner and ff at 85 C | 0.0020 (ff at 85 C) | 1 | nA |
-| Step on vctrl when en falls | every locked corner | 0.10 (ff_cold) | 5 | mV |
-| Step on vctrl when hold rises | every locked corner | 0.14 (ff_cold) | 5 | mV |
+| Step on vctrl when en falls | every locked corner | 0.13 (ff_cold) | 5 | mV |
+| Step on vctrl when hold rises | every locked corner | 0.16 (ff_cold) | 5 | mV |
 | Tails back after en rises, detector common mode within 10 % | every locked corner | 79 (ss_cold) | | ns |
-| OTA current through the closed switch while acquiring, vctrl at 1.0 V | every locked corner | 21.4 (ss_cold, sourcing) | at least 18 | uA |
-| Lock after en rises, vctrl 50 mV off the lock point, 1 us preamble | every locked corner, L at -10 and +10 %, both sides | 0.904 (ss_hot, L +10 %, from above) | 1 | us |
+| OTA current through the closed switch while acquiring, vctrl at 1.0 V | every locked corner | 21.8 (ss_cold, sourcing) | at least 18 | uA |
+| Lock after en rises, vctrl 50 mV off the lock point, 1 us preamble | every locked corner, L at -10 and +10 %, both sides | 0.653 (ss_hot, L +10 %, from above) | 1 | us |
 | Bit errors over the PRBS7 after a warm start | the same 16 runs | 0 | 0 | |
 
-The power-down figures come from the sign-off run at revision 783db07 (the powerdown bench on the whole chain with the limiter and the Gilbert cell extracted, the hold_leak bench on the OTA's schematic). The OTA's current comes from the hold_leak bench at every locked corner on revision 3d4a18d, and the warm start from `make wake` on revision 691733c, 16 runs with the limiter and the Gilbert cell extracted. The sign-off run holds the warm start at tt, from 50 mV above the lock point with L at +10 %, where it locks in 0.632 us.
+The power-down figures and the OTA's current come from the sign-off run at revision 51c2f3b (the powerdown bench on the whole chain with the limiter and the Gilbert cell extracted, the hold_leak bench on the OTA's schematic). The warm start comes from `make wake` on revision 51c2f3b, 16 runs with the limiter and the Gilbert cell extracted (0.904 us at worst on revision 691733c, before the OTA's input pair was widened), and the tails' return from revision 691733c. The sign-off run holds the warm start at tt, from 50 mV above the lock point with L at +10 %, where it now locks in 0.443 us (0.632 us before).
 
 The leakage figures sit at the simulator's floor (gmin puts about 1 pA per volt on every junction), and the library that the sign-off loads has no n-well to substrate diode for the varactor's well on vctrl. The kit's card for that diode gives well under 1e-20 A for the varactor wells even at 85 C, an estimate that leaves the switch and the junctions on the node as the only leakage. We therefore specify the sleep from the 1 nA limit rather than from the simulated pA: at 1 nA the 20 pF filter capacitor moves by 50 mV in 1 ms, and a warm start from 50 mV off the lock point locks within the 1 us preamble. A power-down of up to 1 ms is followed by the short preamble. After a longer one, or after a supply ramp, the packet starts with the 2 us preamble.
 
@@ -202,15 +213,24 @@ Hold. With hold at 1, runs of one tone no longer move the centre, so the 32-bit 
 
 ## Runs of one tone
 
-With hold at 0, a run of one tone drives the OTA at its tracking slew for as long as it lasts. daufsk tolerates runs of up to 32 equal bits of either tone (160 ns at 200 Mb/s), which covers a PRBS31 payload, with vctrl within 82 to 89 mV peak to peak and no bit errors at ff_cold, the worst corner (`make run-length`, revision 74d9d49, extracted). Runs of 56 bits still gave no errors but moved vctrl by 124 to 131 mV. Longer runs need a line code or hold at 1.
+With hold at 0, a run of one tone drives the OTA at its tracking slew for as long as it lasts. daufsk tolerates runs of up to 32 equal bits of either tone (160 ns at 200 Mb/s), which covers a PRBS31 payload, with vctrl within 88.5 to 97.6 mV peak to peak and no bit errors at ff_cold, the worst corner (`make run-length`, revision 51c2f3b, extracted). Runs of 56 bits still gave no errors but moved vctrl by 129 to 139 mV. Longer runs need a line code or hold at 1.
 
 ## Crossed corners
 
-The locked corners pair slow transistors with high R and C and fast ones with low R and C, and reach 85 C only when slow. Every block bench was run at eight crossings of the ranges and the whole chain at the two hardest (`make crossings` and the chain at ff, 1.62 V, 85 C and at ss, 1.62 V, 85 C, both with low R and C, on revision 74d9d49, extracted). Every chain row held there. The least margin is the lock at ff, 1.62 V, 85 C with the inductor 10 % low: 1.934 us against 2 us (1.764 us with a 5 ps gear step), with an eye of 230 mV. Two own budgets fall short at the hot low-R crossings and are listed as open: the limiter gives 0.64 of its full output at 34 mV, and the varactor's tuning gain is 566 MHz/V against 600 MHz/V.
+The locked corners pair slow transistors with high R and C and fast ones with low R and C, and reach 85 C only when slow. The chain was run at twelve crossings of the ranges, eight that cross process, supply, temperature and passives and the skewed corners sf and fs with typical passives at 1.62 V and -40 C and at 1.98 V and 85 C, each with L at -10 % from 0 V and +10 % from VDD (`make crossings-chain`, revision 98f147e, extracted). Every run locked within 2 us with no bit errors, and every row of the specification held. The weakest figures are at the hot low-R and hot fast crossings:
+
+| Figure | Where | Worst | Limit or aim |
+|---|---|---|---|
+| Lock time from 0 V | ff, 1.62 V, 85 C, low R and C, L -10 % | 1.163 us | 1.6 us, a sign-off row |
+| Lock time from VDD | ff, 1.98 V, 85 C, low R and C, L +10 % | 1.797 us | 2 us |
+| Slicer-input eye | ff, 1.62 V, 85 C, low R and C, L -10 % | 229 mV | at least 80 mV |
+| Detector average at the end of the preamble | ff, 1.98 V, 85 C, low R and C, L +10 % from VDD | -14.0 mV | 15 mV to lock, 7.5 mV aim |
+
+Our own aims of 1.6 us and 7.5 mV are missed from VDD at ff, 1.62 V and 1.98 V, and at fs, 1.98 V, all at 85 C, by the OTA's systematic offset, and both are listed as open. Two own budgets fall short at the hot low-R crossings and are listed as open too: the limiter gives 0.64 of its full output at 34 mV and 2.25 GHz, and the varactor's tuning gain is 566 MHz/V against 600 MHz/V.
 
 ## Mismatch
 
-The centre error from the Gilbert cell's and the OTA's offsets was run on 40 fixed-seed mismatch samples at ss_cold (`offset` bench, the extracted Gilbert cell and the schematic OTA, in the sign-off run above). The worst sample is 24.7 MHz against 50 MHz, at revision 783db07. The RF-CF dividers' power-down switches are drawn as two devices, so the run sees their mismatch too. There is no trim.
+The centre error from the Gilbert cell's and the OTA's offsets was run on 40 fixed-seed mismatch samples at ss_cold (`offset` bench, the extracted Gilbert cell and the schematic OTA, in the sign-off run above). The worst sample is 25.4 MHz against 50 MHz, at revision 51c2f3b. The RF-CF dividers' power-down switches are drawn as two devices, so the run sees their mismatch too. There is no trim.
 
 ## Layout
 

@@ -20,3 +20,18 @@ These are `make run-length` on revision 74d9d49 (`signoff sim signoff/daufsk.tom
 daufsk tolerates runs of up to 32 equal bits of either tone (160 ns at 200 Mb/s), which covers a PRBS31 payload. Even 56 bits gave no bit errors and kept the coarse detector tracking. The limit is the ripple, and the PRBS7 after the run adds 7 to 17 mV to it, because the loop recovers from the run while the data already moves vctrl again. The zeros tone (1.75 GHz) is the tighter one by a few bits.
 
 The first version of the sweep sent runs of 36, 44 and 52 bits with a single PRBS7 between them. Every PRBS7 after the first still carried the recovery from the run before it, in the other direction, so the zeros of 36 bits read 109 mV and the sweep put the tolerated run of zeros at 0. Only the first run, 36 ones after the preamble, was clean (90.4 mV with the PRBS7 after it). The settling PRBS7 was added for that reason.
+
+On revision 51c2f3b, with the OTA's pair at W=80 L=4 and its larger tracking gain, the same command gave:
+
+| L error | Run | vctrl peak to peak with the PRBS7 after it | Errors | Run alone | Bits within 100 mV |
+|---|---|---|---|---|---|
+| -10 % | 32 ones | 88.5 mV | 0 | 72.8 mV | all 32 |
+| -10 % | 32 zeros | 97.6 mV | 0 | 73.3 mV | all 32 |
+| -10 % | 56 ones | 132.0 mV | 0 | 116.5 mV | 45 |
+| -10 % | 56 zeros | 138.6 mV | 0 | 117.3 mV | 45 |
+| +10 % | 32 ones | 89.3 mV | 0 | 73.2 mV | all 32 |
+| +10 % | 32 zeros | 93.5 mV | 0 | 73.7 mV | all 32 |
+| +10 % | 56 ones | 132.1 mV | 0 | 117.1 mV | 45 |
+| +10 % | 56 zeros | 129.0 mV | 0 | 118.6 mV | 44 |
+
+The tolerated run stays 32 bits of either tone, with no errors up to 56 bits, but its margin shrank: 32 zeros with the PRBS7 after them read 97.6 mV against 89.0 mV before, 2.4 mV inside the 100 mV that sets the limit.

@@ -57,3 +57,5 @@ Every run gave zero errors, and the eye matches the chain's at the same corner a
 Starting below the lock point is the faster side everywhere, by 0.1 to 0.3 us at tt, ss_cold and ff_cold. For about 100 ns after the tails return, the detector reads well above where vctrl puts it, whichever side vctrl starts on. From below, that adds to the error and keeps the loop acquiring. From above, it holds vctrl back until the loop has gone over to its slower tracking step.
 
 In these runs the swing rule changes nothing. The chain's lock condition, searched from en rising without it, gives the same 16 lock times, because the loop moves as soon as the tails are back. It is there for a front end that does not come back, which the chain's condition alone would read as locked about 200 ns after en.
+
+On revision 51c2f3b, with the OTA's pair at W=80 L=4, `make wake` locked all sixteen runs within 0.653 us of en (ss_hot, L at +10 %, from above), with no bit errors. The fastest is ff_cold from above with L at +10 %, 0.351 us. The starts come from the lock-point table of the older OTA, which lies within 3.4 mV of the new lock points.
