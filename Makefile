@@ -90,32 +90,31 @@ crossings:
 	  $(SIGNOFF) sim benches/crossings.toml ota_range --corner $$corner --at temp=$$temp --out build/crossings/$$corner-ota || exit 1; \
 	  $(SIGNOFF) sim benches/crossings.toml varactor --corner $$corner --at lerr=-0.1,0.1 --out build/crossings/$$corner-varactor || exit 1; done
 
-# the chain at every crossing, L at -10 % from 0 V and +10 % from VDD, all at once.
-# Each run names its crossing's own supply and temperature, or the rows that set
-# 1.62 V and 85 C at ff_cold would add a run at those values to every crossing.
+# The chain at each corner:vdd:temp of $(2) at once, L at -$(3) from 0 V and +$(3) from
+# VDD, with the settings $(4), into build/$(5). Each run names its corner's own supply and
+# temperature, or the rows that set 1.62 V and 85 C at ff_cold would add a run at those
+# values to every corner.
+define paired_chain
+	pids=; for entry in $(2); do set -- $$(echo $$entry | tr : ' '); \
+	  for start in -$(3):0:from-0v $(3):1:from-vdd; do lerr=$${start%%:*}; rest=$${start#*:}; \
+	    $(SIGNOFF) sim $(1) chain --corner $$1 --at vdd=$$2 --at temp=$$3 $(4) \
+	      --at lerr=$$lerr --at start_high=$${rest%%:*} --out build/$(5)/$$1-$${rest#*:} \
+	      > build/$(5)-$$1-$${rest#*:}.log 2>&1 & pids="$$pids $$!"; done; done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	grep -h '^chain ' build/$(5)-*.log; test $$failed = 0
+endef
+
+# the chain at every crossing
 CHAIN_CROSSINGS := ss_cold_high_vdd:1.98:-40 ff_hot_low_vdd:1.62:85 ff_hot:1.98:85 ff_cold_high_rc:1.98:-40 \
   ss_cold_low_rc:1.62:-40 ss_hot_low_rc:1.62:85 tt_high_rc:1.8:27 tt_low_rc:1.8:27 \
   sf_cold_low_vdd:1.62:-40 fs_cold_low_vdd:1.62:-40 sf_hot_high_vdd:1.98:85 fs_hot_high_vdd:1.98:85
 crossings-chain: stimulus
-	pids=; for crossing in $(CHAIN_CROSSINGS); do set -- $$(echo $$crossing | tr : ' '); \
-	  for start in -0.1:0:from-0v 0.1:1:from-vdd; do lerr=$${start%%:*}; rest=$${start#*:}; \
-	    $(SIGNOFF) sim benches/crossings.toml chain --corner $$1 --at vdd=$$2 --at temp=$$3 \
-	      --at lerr=$$lerr --at start_high=$${rest%%:*} --out build/crossings-chain/$$1-$${rest#*:} \
-	      > build/crossings-chain-$$1-$${rest#*:}.log 2>&1 & pids="$$pids $$!"; done; done; \
-	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
-	grep -h '^chain ' build/crossings-chain-*.log; test $$failed = 0
+	$(call paired_chain,benches/crossings.toml,$(CHAIN_CROSSINGS),0.1,,crossings-chain)
 
-# the chain at every locked corner, 30 mV at the input, L at -15 % from 0 V and +15 %
-# from VDD, all at once, each naming its corner's own supply and temperature as above
+# the chain at every locked corner, 30 mV at the input, L off by 15 %
 LOCKED := tt:1.8:27 ss_cold:1.62:-40 ss_hot:1.62:85 ff_cold:1.98:-40
 stretch-chain: stimulus
-	pids=; for locked in $(LOCKED); do set -- $$(echo $$locked | tr : ' '); \
-	  for start in -0.15:0:from-0v 0.15:1:from-vdd; do lerr=$${start%%:*}; rest=$${start#*:}; \
-	    $(SIGNOFF) sim $(CONFIG) chain --corner $$1 --at vdd=$$2 --at temp=$$3 --at amp=0.03 \
-	      --at lerr=$$lerr --at start_high=$${rest%%:*} --out build/stretch-chain/$$1-$${rest#*:} \
-	      > build/stretch-chain-$$1-$${rest#*:}.log 2>&1 & pids="$$pids $$!"; done; done; \
-	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
-	grep -h '^chain ' build/stretch-chain-*.log; test $$failed = 0
+	$(call paired_chain,$(CONFIG),$(LOCKED),0.15,--at amp=0.03,stretch-chain)
 
 clean:
 	rm -rf build spec
