@@ -4,7 +4,7 @@
 * RF-CF dividers
 XR1 detp filterp vss sky130_fd_pr__res_high_po W=1.41 L=31.92 $ 7.5 over 22.5 kohm, ratio 0.75, low enough for the pair's gates
 XR2 filterp bottomp vss sky130_fd_pr__res_high_po W=1.41 L=96.95
-XC1 filterp vss sky130_fd_pr__cap_mim_m3_1 W=12.3 L=12.3 $ some 15 ns together with the pair's gates
+XC1 filterp vss sky130_fd_pr__cap_mim_m3_1 W=12.3 L=12.3 $ 11 ns together with the pair's gates
 XR3 detn filtern vss sky130_fd_pr__res_high_po W=1.41 L=31.92
 XR4 filtern bottomn vss sky130_fd_pr__res_high_po W=1.41 L=96.95
 * Open in power-down, where both detector outputs sit at vdd and each divider

@@ -31,7 +31,7 @@ With the faults mended, steering slewed at 1.1 to 1.2 V/us everywhere and halved
 
 ## A pair in weak inversion
 
-The pair is now W=80 L=4, an inversion coefficient near 1.3 at 12 uA a side. Its linear range is about half the old one, so it switches fully once the detector average passes roughly 150 mV, and inside that its transconductance is about 2.5 times the old one. Its gates are four times larger, so the RF-CF dividers went from 15 and 45 kohm to 7.5 and 22.5 kohm to keep the RF-CF pole near 15 ns, which loads the Gilbert cell with 60 uA more in all and takes about 5 % off the eye. The same chain runs on that OTA and on the variants we ran on the way (lock in us, with the residual average where it matters):
+The pair is now W=80 L=4, an inversion coefficient near 1.3 at 12 uA a side. Its linear range is about half the old one, so it switches fully once the detector average passes roughly 150 mV, and inside that its transconductance is about 2.5 times the old one. Its gates are four times larger, so the RF-CF dividers went from 15 and 45 kohm to 7.5 and 22.5 kohm to keep the RF-CF pole near 11 ns (14.0 MHz at tt on the ota_range bench, against 17.3 MHz before), which loads the Gilbert cell with 60 uA more in all and takes about 5 % off the eye. The same chain runs on that OTA and on the variants we ran on the way (lock in us, with the residual average where it matters):
 
 | Case | d3efcaf | pair 80/4, 7.5 and 22.5 kohm (now) | pair 40/2 | pair 40/2, mirror 32/4 | pair 40/2, second RF-CF pole | pair 80/4, 15 and 45 kohm |
 |---|---|---|---|---|---|---|
