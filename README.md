@@ -121,7 +121,7 @@ The simulator, Magic, Netgen, KLayout, the SKY130 kit under `PDK_ROOT` and the `
     make chain    # the whole chain at typical with the nominal tank
     make check    # the Tcl tests, the layouts, then the sign-off of the limiter, the Gilbert cell and the chain
 
-A clean clone of revision 51c2f3b beside the project, with an empty HOME and nothing else running on the 8-core machine, passed `.ci/run` in 16.8 minutes and 88.7 CPU-minutes (1008 s wall, 5277 s user and 46 s system from `/usr/bin/time`), within the specification's 30 minutes and our own aim of 150 CPU-minutes. That is one chain run more than before (the lock and residual rows at ff, 1.62 V, 85 C), and the model's OTA sub-deck now takes its tables every 50 mV. Clean clones of revisions 783db07 and 683c76d took 22.9 and 22.9 minutes and 125.4 and 120.7 CPU-minutes. The modes added the powerdown and hold_leak benches at five corners (about 10 s of CPU a run), one warm start at tt, a hold run on the model and a planted fault on the hold logic, and the note on CI with the modes has the details. The chain, offset and loop transients run the trapezoidal rule at a 20 ps step, and a chain run alone at tt, with the limiter and the Gilbert cell extracted, takes about 5.6 minutes of CPU (the note on the chain's step).
+A clean clone of revision 51c2f3b beside the project, with an empty HOME and nothing else running on the 8-core machine, passed `.ci/run` in 16.8 minutes and 88.7 CPU-minutes (1008 s wall, 5277 s user and 46 s system from `/usr/bin/time`), within the specification's 30 minutes and our own aim of 150 CPU-minutes. A clean clone of a0c487f, which changes only documents, comments, a fault's context and a Makefile macro, passed in 16.2 minutes and 86.6 CPU-minutes (971 s wall, 5154 s user, 45 s system) with every figure the same. That is one chain run more than before (the lock and residual rows at ff, 1.62 V, 85 C), and the model's OTA sub-deck now takes its tables every 50 mV. Clean clones of revisions 783db07 and 683c76d took 22.9 and 22.9 minutes and 125.4 and 120.7 CPU-minutes. The modes added the powerdown and hold_leak benches at five corners (about 10 s of CPU a run), one warm start at tt, a hold run on the model and a planted fault on the hold logic, and the note on CI with the modes has the details. The chain, offset and loop transients run the trapezoidal rule at a 20 ps step, and a chain run alone at tt, with the limiter and the Gilbert cell extracted, takes about 5.6 minutes of CPU (the note on the chain's step).
 
 `make wake` runs the warm start at every locked corner with L at -10 % and +10 % and vctrl 50 mV either side of the lock point, `make hold-chain` the transistors with hold at 1 through a PRBS7, 1000 ones and a PRBS7 at tt (8.3 us of transient, which stays out of CI), and `make hold-run` the same packet on the model at every locked corner.
 
