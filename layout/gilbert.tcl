@@ -4,68 +4,14 @@ units microns
 snap internal
 drc off
 
-# painting helpers, um on the 5 nm grid
-proc grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
-
-# via1 from a vertical met1 strip to a horizontal met2 track
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# four via1 where a wire carries a tail's or a load's current
-proc via1_array {x y} {
-    foreach dx {-0.16 0.16} {
-        foreach dy {-0.16 0.16} {
-            via1 [expr {$x + $dx}] [expr {$y + $dy}]
-        }
-    }
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # met4 down to a met2 track, via3 and via2 side by side on one met3 pad
 proc landing {x y direction} {
     set far [expr {$x + $direction * 0.7}]
     rect m3 [expr {min($x, $far) - 0.3}] [expr {$y - 0.3}] [expr {max($x, $far) + 0.3}] [expr {$y + 0.3}]
-    via3 $x $y
-    via2 $far $y
-}
-
-# one generator instance with its lower left corner at x y
-proc device {name generator x y args} {
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    magic::gencell sky130::$generator $name {*}$args
-}
-
-proc flip {name} {
-    select cell $name
-    sideways
-    select clear
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $name c $layer
-    port make $index
+    via3_at $x $y
+    via2_at $far $y
 }
 
 # Cell b's side of the block is cell a's mirrored about the centre line,
@@ -149,10 +95,10 @@ foreach x [list $tail_a_x $tail_b_x] {
     for {set column 0} {$column <= 10} {incr column} {
         set strip [expr {$x + 0.145 + 0.79 * $column}]
         if {$column % 2 == 0} {
-            via1 $strip [expr {$vss_mid - 0.25}]
-            via1 $strip [expr {$vss_mid + 0.25}]
+            via1_at $strip [expr {$vss_mid - 0.25}]
+            via1_at $strip [expr {$vss_mid + 0.25}]
         } else {
-            via1 $strip [track_mid tail_dc]
+            via1_at $strip [track_mid tail_dc]
         }
     }
 }
@@ -160,8 +106,8 @@ rect m1 [expr {$tail_a_x + 0.31}] [expr {$tail_y - 0.15}] [expr {$tail_b_x + 7.8
 
 # tail dummies tied off
 foreach x [list $tail_left $tail_right] {
-    via1 [expr {$x + 0.145}] $vss_mid
-    via1 [expr {$x + 0.935}] $vss_mid
+    via1_at [expr {$x + 0.145}] $vss_mid
+    via1_at [expr {$x + 0.935}] $vss_mid
     rect m1 [expr {$x + 0.31}] 0.5 [expr {$x + 0.77}] [expr {$tail_y + 0.28}]
 }
 track_rect vss [expr {$finger_x - 2.0}] [expr {$mirror + 2.0}]
@@ -205,16 +151,16 @@ for {set position 0} {$position < 18} {incr position} {
         set gate gate_n
         set node node_2
     }
-    via1 [expr {$x + 0.145}] [track_mid tail]
-    via1 [expr {$x + 0.585}] [track_mid $node]
+    via1_at [expr {$x + 0.145}] [track_mid tail]
+    via1_at [expr {$x + 0.585}] [track_mid $node]
     set gate_y [track_mid $gate]
     rect m1 [expr {$x + 0.22}] [expr {$gate_y - 0.16}] [expr {$x + 0.51}] [expr {$lower_y + 0.28}]
-    via1 [expr {$x + 0.365}] $gate_y
+    via1_at [expr {$x + 0.365}] $gate_y
 
-    via1 [expr {$x + 1.025}] [track_mid [lindex $upper_drains $position]]
+    via1_at [expr {$x + 1.025}] [track_mid [lindex $upper_drains $position]]
     set gate_y [track_mid [lindex $upper_gates $position]]
     rect m1 [expr {$x + 0.66}] [expr {$upper_y + 4.29}] [expr {$x + 0.95}] [expr {$gate_y + 0.16}]
-    via1 [expr {$x + 0.805}] $gate_y
+    via1_at [expr {$x + 0.805}] $gate_y
 }
 
 # core tracks, cell a on the left half and cell b on the right
@@ -264,7 +210,7 @@ proc spine {side} {
     side_rect $side li [expr {$left - 1.9}] 0.6 [expr {$left - 1.3}] [expr {$upper_y + 4.4}]
     side_rect $side psc [expr {$left - 1.685}] 1.2 [expr {$left - 1.515}] [expr {$upper_y + 4.2}]
     side_rect $side mcon [expr {$left - 1.685}] 1.2 [expr {$left - 1.515}] [expr {$upper_y + 4.2}]
-    via1_array [side_x $side [expr {$left - 1.6}]] $vss_mid
+    via1_quad [side_x $side [expr {$left - 1.6}]] $vss_mid
 }
 spine 1
 spine -1
@@ -286,12 +232,12 @@ proc side_column {side upper_track lower_track out_track suffix} {
 
     # tail link down to the tail's drain track
     side_rect $side m1 [expr {$left - 3.05}] [expr {[lindex $track(tail_dc) 0] - 0.1}] [expr {$left - 2.45}] [expr {[lindex $track(tail) 1] + 0.1}]
-    via1_array [side_x $side [expr {$left - 2.75}]] [track_mid tail_dc]
-    via1_array [side_x $side [expr {$left - 2.75}]] [track_mid tail]
+    via1_quad [side_x $side [expr {$left - 2.75}]] [track_mid tail_dc]
+    via1_quad [side_x $side [expr {$left - 2.75}]] [track_mid tail]
 
     # output up to its load
     side_rect $side m1 [expr {$left - 4.0}] [expr {[lindex $track($out_track) 0] - 0.1}] [expr {$left - 3.4}] 29.2
-    via1_array [side_x $side [expr {$left - 3.7}]] [track_mid $out_track]
+    via1_quad [side_x $side [expr {$left - 3.7}]] [track_mid $out_track]
     side_rect $side m1 [expr {$left - 4.0}] 28.7 [expr {$axis - 6.0}] 29.2
 
     # bias resistors
@@ -304,10 +250,10 @@ proc side_column {side upper_track lower_track out_track suffix} {
     foreach {first y1 y2} {0 25.8 26.13  2 25.8 26.13  4 25.8 26.13  6 25.8 26.13  1 12.03 12.3  5 12.03 12.3} {
         side_rect $side m1 [expr {$resistor_x + 0.05 + 0.83 * $first}] $y1 [expr {$resistor_x + 1.13 + 0.83 * $first}] $y2
     }
-    via1 [side_x $side [expr {$resistor_x + 0.175}]] [track_mid vbl]
-    via1 [side_x $side [expr {$resistor_x + 5.985}]] [track_mid vbl]
-    via1 [side_x $side [expr {$resistor_x + 2.665}]] [track_mid gate_p]
-    via1 [side_x $side [expr {$resistor_x + 3.495}]] [track_mid gate_n]
+    via1_at [side_x $side [expr {$resistor_x + 0.175}]] [track_mid vbl]
+    via1_at [side_x $side [expr {$resistor_x + 5.985}]] [track_mid vbl]
+    via1_at [side_x $side [expr {$resistor_x + 2.665}]] [track_mid gate_p]
+    via1_at [side_x $side [expr {$resistor_x + 3.495}]] [track_mid gate_n]
 
     # coupling capacitors
     # The two are stacked, rf to gate_p above and rf to gate_n below on
@@ -322,8 +268,8 @@ proc side_column {side upper_track lower_track out_track suffix} {
     }
     side_rect $side m3 [expr {$left - 5.2}] 15.8 [expr {$left - 4.0}] 16.4
     side_rect $side m3 [expr {$left - 4.6}] 13.9 [expr {$left - 4.0}] 16.4
-    via2 [side_x $side [expr {$left - 4.3}]] [track_mid gate_p]
-    via2 [side_x $side [expr {$left - 6.06}]] [track_mid gate_n]
+    via2_at [side_x $side [expr {$left - 4.3}]] [track_mid gate_p]
+    via2_at [side_x $side [expr {$left - 6.06}]] [track_mid gate_n]
 
     # Top plates reach their tracks in met4. The lower capacitor's plate goes
     # round the outside of the upper one, and every met3 landing keeps the
@@ -350,11 +296,11 @@ proc side_column {side upper_track lower_track out_track suffix} {
     side_rect $side m4 15.0 29.5 [expr {$axis - 5.2}] 30.1
     landing [side_x $side [expr {$axis - 5.5}]] 29.8 $side
     side_rect $side m2 [expr {$axis - 4.9}] 29.65 [expr {$axis - 3.95}] 29.95
-    via1 [side_x $side [expr {$axis - 4.1}]] 29.8
+    via1_at [side_x $side [expr {$axis - 4.1}]] 29.8
     side_rect $side m3 0.3 36.0 2.2 36.8
-    via2 [side_x $side 0.6] 36.4
+    via2_at [side_x $side 0.6] 36.4
     side_rect $side m2 0.4 35.3 0.8 36.6
-    via1 [side_x $side 0.6] 35.55
+    via1_at [side_x $side 0.6] 35.55
 }
 side_column 1 rfp rfn outp a
 side_column -1 lop lon outn b

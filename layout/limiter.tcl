@@ -8,54 +8,7 @@ select top cell
 select area
 delete
 
-# painting helpers, coordinates in um on the 5 nm grid
-proc snap5 {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap5 $x1] [snap5 $y1] [snap5 $x2] [snap5 $y2]
-    paint $layer
-}
-
-# metal of both levels grows by ex and ey around the cut area
-proc via1 {x1 y1 x2 y2 {ex 0} {ey 0.03}} {
-    rect m1 [expr {$x1 - $ex}] [expr {$y1 - $ey}] [expr {$x2 + $ex}] [expr {$y2 + $ey}]
-    rect m2 [expr {$x1 - $ex}] [expr {$y1 - $ey}] [expr {$x2 + $ex}] [expr {$y2 + $ey}]
-    rect via1 $x1 $y1 $x2 $y2
-}
-
-proc via2 {x1 y1 x2 y2 {ex 0.05} {ey 0.025}} {
-    rect m2 [expr {$x1 - $ex}] [expr {$y1 - $ey}] [expr {$x2 + $ex}] [expr {$y2 + $ey}]
-    rect m3 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
-    rect via2 $x1 $y1 $x2 $y2
-}
-
-# one generator instance with its lower left corner at x y; returns its box
-proc device {name generator x y args} {
-    box values [snap5 $x] [snap5 $y] [snap5 $x] [snap5 $y]
-    magic::gencell sky130::$generator $name {*}$args
-    return [box values]
-}
-
-# substrate contact band: metal1 over a p+ tap
-proc substrate_tap {x1 y1 x2 y2} {
-    rect m1 $x1 $y1 $x2 $y2
-    rect psd [expr {$x1 + 0.25}] [expr {$y1 + 0.25}] [expr {$x2 - 0.25}] [expr {$y2 - 0.25}]
-    rect li [expr {$x1 + 0.33}] [expr {$y1 + 0.33}] [expr {$x2 - 0.33}] [expr {$y2 - 0.33}]
-    rect psc [expr {$x1 + 0.415}] [expr {$y1 + 0.415}] [expr {$x2 - 0.415}] [expr {$y2 - 0.415}]
-    rect mcon [expr {$x1 + 0.415}] [expr {$y1 + 0.415}] [expr {$x2 - 0.415}] [expr {$y2 - 0.415}]
-}
-
-proc net_label {name layer x1 y1 x2 y2} {
-    box values [snap5 $x1] [snap5 $y1] [snap5 $x2] [snap5 $y2]
-    label $name c $layer
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    net_label $name $layer $x1 $y1 $x2 $y2
-    port make $index
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # floorplan: stage columns 15 um apart, rows from the vss rail up
 set stage_x {28.31 43.31 58.31}
@@ -120,7 +73,7 @@ proc strip_vias {x0 ks y1 y2} {
             4 {set shift -0.03}
             default {set shift -0.015}
         }
-        via1 [expr {$left + $shift}] $y1 [expr {$left + $shift + 0.26}] $y2
+        via1_span [expr {$left + $shift}] $y1 [expr {$left + $shift + 0.26}] $y2
     }
 }
 
@@ -138,7 +91,7 @@ proc strap_vias {x0 ks straps name y0} {
 proc strap_via2 {x straps name y0} {
     lassign [strap $straps $name $y0] bottom top
     set middle [expr {($bottom + $top) / 2}]
-    via2 $x [expr {$middle - 0.14}] [expr {$x + 0.28}] [expr {$middle + 0.14}]
+    via2_span $x [expr {$middle - 0.14}] [expr {$x + 0.28}] [expr {$middle + 0.14}]
 }
 
 proc strap_wire {x1 x2 straps name y0} {
@@ -163,20 +116,20 @@ proc stage {n centre out_a_x out_b_x in_a_x in_b_x load_length} {
     }
     for {set k 1} {$k < 16} {incr k 2} {
         set left [strip $x0 $k $tail_pitch]
-        via1 [expr {$left - 0.015}] 13.35 [expr {$left + 0.245}] 14.75
+        via1_span [expr {$left - 0.015}] 13.35 [expr {$left + 0.245}] 14.75
     }
     rect m2 [expr {$x0 + 0.4}] 13.3 [expr {$x0 + 12.53}] 14.8
     rect m1 [expr {$x0 + 0.31}] 15.29 [expr {$x0 + 12.62}] 15.62
     foreach offset {-4.0 -0.5 3.0} {
-        via1 [expr {$centre + $offset}] 15.32 [expr {$centre + $offset + 1.0}] 15.59 0.03 0
+        via1_span [expr {$centre + $offset}] 15.32 [expr {$centre + $offset + 1.0}] 15.59 0.03 0
     }
 
     # tail node up to the pair
     lassign [strap $pair_straps tail $y0] bottom top
     foreach offset {-1.4 0.6} {
-        via2 [expr {$centre + $offset + 0.06}] 13.45 [expr {$centre + $offset + 0.74}] 14.65
+        via2_span [expr {$centre + $offset + 0.06}] 13.45 [expr {$centre + $offset + 0.74}] 14.65
         rect m3 [expr {$centre + $offset}] 13.4 [expr {$centre + $offset + 0.8}] $top
-        via2 [expr {$centre + $offset + 0.06}] [expr {$bottom + 0.1}] [expr {$centre + $offset + 0.74}] [expr {$top - 0.1}]
+        via2_span [expr {$centre + $offset + 0.06}] [expr {$bottom + 0.1}] [expr {$centre + $offset + 0.74}] [expr {$top - 0.1}]
     }
 
     # input pair, ABBA: the halves of each device share one centroid, so
@@ -191,15 +144,15 @@ proc stage {n centre out_a_x out_b_x in_a_x in_b_x load_length} {
     rect m1 [expr {$centre + 3.44}] [expr {$y0 + 5.6}] [expr {$centre + 5.24}] [expr {$y0 + 5.93}]
     rect m1 [expr {$centre + 2.96}] [expr {$y0 - 0.05}] [expr {$centre + 5.24}] [expr {$y0 + 0.28}]
     rect m1 [expr {$centre + 5.04}] [expr {$y0 - 0.05}] [expr {$centre + 5.24}] [expr {$y0 + 5.93}]
-    via1 [expr {$centre - 5.2}] [expr {$y0 + 5.63}] [expr {$centre - 4.6}] [expr {$y0 + 5.9}] 0.03 0
-    via1 [expr {$centre + 4.6}] [expr {$y0 + 5.63}] [expr {$centre + 5.2}] [expr {$y0 + 5.9}] 0.03 0
+    via1_span [expr {$centre - 5.2}] [expr {$y0 + 5.63}] [expr {$centre - 4.6}] [expr {$y0 + 5.9}] 0.03 0
+    via1_span [expr {$centre + 4.6}] [expr {$y0 + 5.63}] [expr {$centre + 5.2}] [expr {$y0 + 5.9}] 0.03 0
     rect m2 $in_a_x [expr {$y0 + 5.6}] [expr {$centre + 5.23}] [expr {$y0 + 5.93}]
 
     # gate B: one shape over both B halves, linked between them
     rect m1 [expr {$centre - 1.7}] [expr {$y0 + 5.6}] [expr {$centre + 2.18}] [expr {$y0 + 5.93}]
     rect m1 [expr {$centre - 2.18}] [expr {$y0 - 0.05}] [expr {$centre + 1.7}] [expr {$y0 + 0.28}]
     rect m1 [expr {$centre - 0.1}] [expr {$y0 - 0.05}] [expr {$centre + 0.1}] [expr {$y0 + 5.93}]
-    via1 [expr {$centre - 0.3}] [expr {$y0 - 0.02}] [expr {$centre + 0.3}] [expr {$y0 + 0.25}] 0.03 0
+    via1_span [expr {$centre - 0.3}] [expr {$y0 - 0.02}] [expr {$centre + 0.3}] [expr {$y0 + 0.25}] 0.03 0
     rect m2 $in_b_x [expr {$y0 - 0.05}] [expr {$centre + 0.33}] [expr {$y0 + 0.28}]
 
     # sources on the tail strap, drains on mid straps
@@ -229,7 +182,7 @@ proc stage {n centre out_a_x out_b_x in_a_x in_b_x load_length} {
     rect m1 [expr {$centre - 4.21}] [expr {$c0 + 5.6}] [expr {$centre + 4.69}] [expr {$c0 + 5.93}]
     rect m1 [expr {$centre - 4.69}] [expr {$c0 + 0.05}] [expr {$centre + 4.21}] [expr {$c0 + 0.28}]
     rect m1 [expr {$centre - 0.1}] [expr {$c0 + 0.05}] [expr {$centre + 0.1}] [expr {$c0 + 5.93}]
-    via1 [expr {$centre - 0.3}] [expr {$c0 + 5.63}] [expr {$centre + 0.3}] [expr {$c0 + 5.9}] 0.03 0
+    via1_span [expr {$centre - 0.3}] [expr {$c0 + 5.63}] [expr {$centre + 0.3}] [expr {$c0 + 5.9}] 0.03 0
     foreach x0 [list $a1 $a2] {
         strap_vias $x0 {0 2 4} $cascode_straps mid_a $c0
         strap_vias $x0 {1 3} $cascode_straps out_a $c0
@@ -257,8 +210,8 @@ proc stage {n centre out_a_x out_b_x in_a_x in_b_x load_length} {
 
     # load bottoms down to the cascode drains
     foreach x [list [expr {$centre - 2.025}] [expr {$centre + 1.525}]] name {out_a out_b} {
-        via1 [expr {$x + 0.1}] [expr {$r0 + 0.6}] [expr {$x + 0.4}] [expr {$r0 + 1.4}] 0.03 0.03
-        via2 [expr {$x + 0.11}] [expr {$r0 + 0.7}] [expr {$x + 0.39}] [expr {$r0 + 1.3}]
+        via1_span [expr {$x + 0.1}] [expr {$r0 + 0.6}] [expr {$x + 0.4}] [expr {$r0 + 1.4}] 0.03 0.03
+        via2_span [expr {$x + 0.11}] [expr {$r0 + 0.7}] [expr {$x + 0.39}] [expr {$r0 + 1.3}]
         rect m3 $x [expr {[lindex [strap $cascode_straps $name $c0] 0] - 0.03}] [expr {$x + 0.5}] [expr {$r0 + 1.4}]
         strap_via2 [expr {$x + 0.11}] $cascode_straps $name $c0
     }
@@ -288,9 +241,9 @@ foreach n {1 2 3} centre $stage_x length {4 4 2} {
     lassign [strap $cascode_straps out_b $cascode_y] out_b_bottom out_b_top
     if {$n < 3} {
         rect m3 $out_a [expr {$pair_y - 0.05}] [expr {$out_a + 0.5}] [expr {$out_a_top + 0.03}]
-        via2 [expr {$out_a + 0.11}] [expr {$pair_y - 0.025}] [expr {$out_a + 0.39}] [expr {$pair_y + 0.255}]
+        via2_span [expr {$out_a + 0.11}] [expr {$pair_y - 0.025}] [expr {$out_a + 0.39}] [expr {$pair_y + 0.255}]
         rect m3 $out_b [expr {$pair_y + 5.6}] [expr {$out_b + 0.5}] [expr {$out_b_top + 0.03}]
-        via2 [expr {$out_b + 0.11}] [expr {$pair_y + 5.625}] [expr {$out_b + 0.39}] [expr {$pair_y + 5.905}]
+        via2_span [expr {$out_b + 0.11}] [expr {$pair_y + 5.625}] [expr {$out_b + 0.39}] [expr {$pair_y + 5.905}]
     }
 }
 set last [lindex $stage_x end]
@@ -303,7 +256,7 @@ rect m3 $outp_x [expr {$out_b_bottom - 0.25}] [expr {$outp_x + 0.5}] [expr {$out
 set first [lindex $stage_x 0]
 set nbias_x [expr {$first - 7.7}]
 rect m2 $nbias_x 15.29 [expr {$last + 6.2}] 15.62
-via2 [expr {$nbias_x + 0.11}] 15.315 [expr {$nbias_x + 0.39}] 15.595
+via2_span [expr {$nbias_x + 0.11}] 15.315 [expr {$nbias_x + 0.39}] 15.595
 rect m3 $nbias_x 0.5 [expr {$nbias_x + 0.5}] 15.62
 rect m1 [expr {$first - 8.0}] -0.5 [expr {$first - 6.3}] [expr {$cascode_y + 5.93}]
 substrate_tap [expr {$first - 7.65}] -0.5 [expr {$first - 6.65}] [expr {$cascode_y + 5.93}]
@@ -314,7 +267,7 @@ set cap_x 5.75
 device c1 sky130_fd_pr__cap_mim_m3_1 $cap_x 19.64 w 12 l 12
 device c2 sky130_fd_pr__cap_mim_m3_1 $cap_x 5.84 w 12 l 12
 foreach y [list [expr {$pair_y + 5.625}] [expr {$pair_y - 0.025}]] {
-    via2 [expr {$cap_x + 12.4}] $y [expr {$cap_x + 12.68}] [expr {$y + 0.28}]
+    via2_span [expr {$cap_x + 12.4}] $y [expr {$cap_x + 12.68}] [expr {$y + 0.28}]
     rect m3 [expr {$cap_x + 12.3}] [expr {$y - 0.3}] [expr {$cap_x + 12.9}] [expr {$y + 0.58}]
 }
 
@@ -331,8 +284,8 @@ foreach {right left} {4.6 3.4  2.2 1.0} {
 }
 rect m1 2.25 20.2 3.7 21.2
 rect m1 2.25 16.5 3.7 17.5
-via1 [expr {$input_x + 0.03}] [expr {$pair_y + 5.63}] [expr {$input_x + 0.32}] [expr {$pair_y + 5.9}] 0 0.1
-via1 [expr {$input_x + 0.03}] [expr {$pair_y - 0.02}] [expr {$input_x + 0.32}] [expr {$pair_y + 0.25}] 0 0.1
+via1_span [expr {$input_x + 0.03}] [expr {$pair_y + 5.63}] [expr {$input_x + 0.32}] [expr {$pair_y + 5.9}] 0 0.1
+via1_span [expr {$input_x + 0.03}] [expr {$pair_y - 0.02}] [expr {$input_x + 0.32}] [expr {$pair_y + 0.25}] 0 0.1
 rect m1 1.05 17.5 1.3 20.4
 
 # supply rails
