@@ -34,13 +34,17 @@ signoff: stimulus layout
 check: test signoff
 
 # drawn blocks, from their Magic scripts into build/layout
+# Each block is drawn and extracted in a folder of its own, since Magic
+# writes an .ext file for every generated device cell into the folder it
+# runs in, and blocks may be built side by side.
 layout:
 	mkdir -p build/layout
 	for cell in $(LAYOUTS); do \
-	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$cell.tcl </dev/null) || exit 1; \
-	  rm -f build/layout/$$cell.spice; \
-	  (cd build/layout && BLOCK=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl </dev/null) || exit 1; \
-	  test -s build/layout/$$cell.spice || { echo "layout: no extracted netlist for $$cell" >&2; exit 1; }; done
+	  rm -rf build/layout/$$cell.d build/layout/$$cell.gds build/layout/$$cell.spice; mkdir -p build/layout/$$cell.d; \
+	  (cd build/layout/$$cell.d && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$$cell.tcl </dev/null) || exit 1; \
+	  (cd build/layout/$$cell.d && BLOCK=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl </dev/null) || exit 1; \
+	  test -s build/layout/$$cell.d/$$cell.spice || { echo "layout: no extracted netlist for $$cell" >&2; exit 1; }; \
+	  cp build/layout/$$cell.d/$$cell.gds build/layout/$$cell.d/$$cell.spice build/layout/; done
 
 # block benches, recorded in doc/notes
 limiter:
