@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading it against the specification, the kit's model cards and a behavioural model of the loop. A second reading of the plan added cases S1 to S3. Findings met while building the first circuits are listed as B rows. The first whole chain was then reviewed by reading its netlists and waveforms and by running its own benches with other starts, stimuli and corners, which gave the P rows. The real-number model was checked against the transistor chain at every locked corner and its parameter benches against the block benches, which gave the M rows. Power-down and hold were reviewed before they were built, by reading and by small decks at tt, ss_cold and ff at 85 C, which gave D1 to D5, and building them gave D6 to D10. The loop's acquisition at the hot low-R crossing and its static error at fs gave E1 and E2. A steered acquisition current was proposed for E1, and a separate review session that had no part in the design read it with only the specification and the plan beside it before it was built, which gave L1 to L13. Each row names the check that now covers it. Where a check still fails, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading it against the specification, the kit's model cards and a behavioural model of the loop. A second reading of the plan added cases S1 to S3. Findings met while building the first circuits are listed as B rows. The first whole chain was then reviewed by reading its netlists and waveforms and by running its own benches with other starts, stimuli and corners, which gave the P rows. The real-number model was checked against the transistor chain at every locked corner and its parameter benches against the block benches, which gave the M rows. Power-down and hold were reviewed before they were built, by reading and by small decks at tt, ss_cold and ff at 85 C, which gave D1 to D5, and building them gave D6 to D10. The loop's acquisition at the hot low-R crossing and its static error at fs gave E1 and E2. A steered acquisition current was proposed for E1, and a separate review session that had no part in the design read it with only the specification and the plan beside it before it was built, which gave A1 to A13. Each row names the check that now covers it. Where a check still fails, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -252,67 +252,67 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - high
      - Reduced, not mended. With the pair at W=80 L=4 the residual there is -11.8 mV (lock 1.542 us), and at ff, 1.98 V, 85 C, low R and C, -14.0 mV (lock 1.797 us), where d3efcaf did not lock (-24.3 mV). Mirror and pair sizes, a lower divider and a second RF-CF pole left it above 10 mV, and a larger mirror made it worse in the chain while it made the held-output offset better, so part of it is dynamic (``doc/notes/ota-static-error.md``). It stands in ``signoff/pending``. The locked corners and the hot low-R crossing hold 7.5 mV.
      - ``detector_residual`` and ``detector_residual_from_vdd`` at every locked corner; ``detector_residual_hot_low_r``; ``make crossings-chain``
-   * - L1
+   * - A1
      - Steered boost: a one-shot pass still overshoots by slew times the 70 ns lag, about 84 mV of vctrl and -130 mV of average at 2 V/V, near the far window, and a far trip would re-arm it.
      - high
      - Seen on the chain: 40 to 100 mV of average past the window edge, 30 to 55 mV with a 15 ns average while steering. The loop then tracked with a residual and missed 2 us at ss_hot, so steering was not kept (``doc/notes/ota-acquisition-slew.md``).
      - the runs of that note; ``lock_time`` and ``lock_time_margin`` on the OTA that was kept
-   * - L2
+   * - A2
      - Steered boost: in payload the 70 ns average follows the data, so after a far trip a steering pass would follow a run of one tone and move vctrl up to about 190 mV.
      - high
      - The latches were cleared only in the start-up hold, so a far trip re-acquired on the pair. Steering was not kept.
      - ``control_ripple_long_run`` and ``bit_errors_long_run``; no run forced a far trip
-   * - L3
+   * - A3
      - Steered boost: a warm start 50 mV off the lock point leaves the window where the detector gain exceeds about 0.8 V/V, and the pass ends about as far past lock.
      - medium
      - Steering was not kept. The warm start on the kept OTA runs the pair alone.
      - ``wake_lock_time_typical``; ``make wake`` on 51c2f3b, every corner within 0.653 us
-   * - L4
+   * - A4
      - Steered boost: latch state on a supply ramp is undefined, and a transient at the start-up release could spend the pass.
      - medium
      - Both latches were cleared by the start-up hold and steering needed the hold released. The ramp exposed a fault of a shared steering node instead (``doc/notes/ota-steering-shared-node.md``). Steering was not kept.
      - ``startup_acquiring``; the chain rows from 0 V
-   * - L5
+   * - A5
      - 1.2 V/us is not assured: 18 uA on 20 pF +11.5 % gives 0.81 V/us, and the filter switch conducts poorly at ss_cold, a possible cause of the 0.82 V/us seen there.
      - medium
      - The switch passes 21.4 uA at ss_cold with vctrl at 1.0 V, and the slow slew came from the pair's linear range: with the pair near weak inversion ss_cold slews at 1.1 V/us.
      - ``ota_acquisition_current``; ``lock_time_margin``
-   * - L6
+   * - A6
      - Halving the mirror's output conductance alone cannot reach 7.5 mV at fs, 1.98 V, 85 C.
      - medium
      - Confirmed. Longer mirrors and pairs were measured with the output held, and a larger mirror made the chain's residual worse (``doc/notes/ota-static-error.md``). Pending.
      - ``make crossings-chain`` at fs; ``signoff/pending``
-   * - L7
+   * - A7
      - The centre-error row misses the systematic offset, which at the highest lock point could add some 22 MHz to the 20 MHz of mismatch.
      - high
      - The offset bench is unchanged and runs at ss_cold, where the lock points sit near the mirror's balance. The systematic part at lock is what the detector residual rows measure at every locked corner and at the hot low-R crossing, within 7.5 mV (about 9 MHz).
      - ``centre_error``; ``detector_residual`` and ``detector_residual_from_vdd``
-   * - L8
+   * - A8
      - Stability with a detector gain up to 2 V/V and a longer mirror is not shown, and the forced-step .ac does not cover steering.
      - medium
      - The loop bench reruns both steps at every corner with the kept OTA. Steering and the longer mirror were not kept.
      - ``loop_phase_margin``; ``loop_phase_margin_typical``
-   * - L9
+   * - A9
      - At the hot low-R crossing the limiters stop limiting and the tuning gain is 566 MHz/V, so steering hides the cause, and with unequal tones a zero average is not the centre.
      - medium
      - The limiter's gain and the tuning gain there stay listed in ``signoff/pending`` after their own three attempts. The chain there has no bit errors, and the eye and residual are recorded.
      - ``lock_time_hot_low_r``; ``detector_residual_hot_low_r``; ``make crossings-chain``
-   * - L10
+   * - A10
      - Steering has no clamp, so a centre outside the varactor's range parks vctrl near a rail.
      - low
      - Steering was not kept. A centre outside the range parks vctrl at the OTA's limit as before.
      - the model's self-check of far centres; ``make stretch-chain``
-   * - L11
+   * - A11
      - Unspecified: the boost's path after the pass, hold during a pass, and the 70 ns average, windows and timer, which the architecture leaves out.
      - medium
      - Steering was not kept. The coarse detector's average, windows and timer are described in the OTA's netlist and the notes on the late handover and the run threshold.
      - ``hold_leakage``; ``hold_step``; ``make hold-chain`` was not run again
-   * - L12
+   * - A12
      - New rows at the crossing and the skewed corners would add many chain runs to CI, and the model lacks steering.
      - low
      - One chain run was added (the hot low-R crossing). The skewed corners and every other crossing run in ``make crossings-chain``. Steering was not kept, so the model needs none.
      - the CI time in the README
-   * - L13
+   * - A13
      - Cheaper alternative: a second RF-CF pole would cut the preamble's ripple at the OTA's input and give the pair its transconductance back.
      - low
      - Run with a W=40 L=2 pair: 20 kohm and 0.5 pF at the pair's gates slowed the final approach at ss_cold (1.616 and 1.55 us against 1.475 and 1.285 us) and moved the residual at fs by 1.4 mV, so it was not kept.

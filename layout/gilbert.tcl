@@ -34,7 +34,12 @@ set pitch 1.0
 set axis [expr {$finger_x + 9.085}]
 set mirror [expr {2 * $axis - $finger_x}]
 set width [expr {2 * $axis}]
-set height 47.0
+# loads: two rows of two 5.5 um segments, 1 um apart, under the vdd rail
+set load_y 28.6
+set load_segment 9.66
+set load_upper_y [expr {$load_y + $load_segment + 1.0}]
+set load_top [expr {$load_upper_y + $load_segment}]
+set height [expr {$load_top + 3.24}]
 set split [expr {$finger_x + 8.75}]
 
 set tail_y 2.5
@@ -46,6 +51,7 @@ set resistor_x [expr {$finger_x - 13.5}]
 array set track {
     vss     {3.3 4.3}
     tail_dc {6.0 6.6}
+    tail_dc_b {7.2 7.8}
     vbl     {12.4 12.8}
     gate_n  {13.4 13.7}
     gate_p  {14.0 14.3}
@@ -54,10 +60,13 @@ array set track {
     node_2  {18.0 18.3}
     outp    {21.3 21.8}
     outn    {22.8 23.3}
+    shield_low {25.05 25.35}
     lop     {25.5 25.8}
-    lon     {26.1 26.4}
-    rfp     {26.7 27.0}
+    lon     {25.95 26.25}
+    shield  {26.4 26.7}
+    rfp     {26.85 27.15}
     rfn     {27.3 27.6}
+    shield_high {27.75 28.05}
 }
 
 proc track_mid {name} {
@@ -76,33 +85,34 @@ proc track_rect {name x1 x2} {
 # left corner of each generated cell at these sizes.
 
 # tail row
-# The tails mirror the same nbias and sit side by side between dummies.
-# Gate contacts are on the bottom only, which leaves the strips free above.
-set tail_left [expr {$axis - 9.87}]
-set tail_a_x [expr {$tail_left + 1.48}]
-set tail_b_x [expr {$tail_a_x + 8.59}]
-set tail_right [expr {$tail_b_x + 8.59}]
-set tail_args {w 10 l 0.5 nf 10 topc 0 botc 1 guard 0 full_metal 1}
+# Both tails are one nf=20 row whose drain strips alternate between them,
+# A B B A A B B A A B, so their centroids sit 0.3 um apart where two
+# side-by-side devices had them 8.6 um apart. Gate contacts are on the bottom
+# only, which leaves the strips free above.
+set tail_left [expr {$axis - 9.525}]
+set tail_x [expr {$tail_left + 1.48}]
+set tail_right [expr {$tail_x + 16.49}]
+set tail_args {w 10 l 0.5 nf 20 topc 0 botc 1 guard 0 full_metal 1}
 set dummy_args {w 10 l 0.5 nf 1 topc 0 botc 1 guard 0 full_metal 1}
+set tail_drains {a b b a a b b a a b}
 device tail_dummy_a sky130_fd_pr__nfet_01v8 $tail_left $tail_y {*}$dummy_args
-device tail_a sky130_fd_pr__nfet_01v8 $tail_a_x $tail_y {*}$tail_args
-device tail_b sky130_fd_pr__nfet_01v8 $tail_b_x $tail_y {*}$tail_args
+device tail sky130_fd_pr__nfet_01v8 $tail_x $tail_y {*}$tail_args
 device tail_dummy_b sky130_fd_pr__nfet_01v8 $tail_right $tail_y {*}$dummy_args
 
-# even strips to vss, odd ones to the tail node
+# even strips to vss, odd ones to their tail's drain track
 set vss_mid [track_mid vss]
-foreach x [list $tail_a_x $tail_b_x] {
-    for {set column 0} {$column <= 10} {incr column} {
-        set strip [expr {$x + 0.145 + 0.79 * $column}]
-        if {$column % 2 == 0} {
-            via1_at $strip [expr {$vss_mid - 0.25}]
-            via1_at $strip [expr {$vss_mid + 0.25}]
-        } else {
-            via1_at $strip [track_mid tail_dc]
-        }
+for {set column 0} {$column <= 20} {incr column} {
+    set strip [expr {$tail_x + 0.145 + 0.79 * $column}]
+    if {$column % 2 == 0} {
+        via1_at $strip [expr {$vss_mid - 0.25}]
+        via1_at $strip [expr {$vss_mid + 0.25}]
+    } elseif {[lindex $tail_drains [expr {$column / 2}]] eq "a"} {
+        via1_at $strip [track_mid tail_dc]
+    } else {
+        via1_at $strip [track_mid tail_dc_b]
     }
 }
-rect m1 [expr {$tail_a_x + 0.31}] [expr {$tail_y - 0.15}] [expr {$tail_b_x + 7.88}] [expr {$tail_y + 0.28}]
+rect m1 [expr {$tail_x + 0.31}] [expr {$tail_y - 0.15}] [expr {$tail_x + 15.78}] [expr {$tail_y + 0.28}]
 
 # tail dummies tied off
 foreach x [list $tail_left $tail_right] {
@@ -111,8 +121,8 @@ foreach x [list $tail_left $tail_right] {
     rect m1 [expr {$x + 0.31}] 0.5 [expr {$x + 0.77}] [expr {$tail_y + 0.28}]
 }
 track_rect vss [expr {$finger_x - 2.0}] [expr {$mirror + 2.0}]
-track_rect tail_dc [expr {$finger_x - 3.1}] [expr {$tail_a_x + 7.45}]
-track_rect tail_dc [expr {$tail_b_x + 0.735}] [expr {$mirror + 3.1}]
+track_rect tail_dc [expr {$finger_x - 3.1}] [expr {$tail_x + 13.9}]
+track_rect tail_dc_b [expr {$tail_x + 2.2}] [expr {$mirror + 3.1}]
 
 # lower pairs
 # One finger a device. XM2 and XM3 of cell a, then XM9 and XM10 of cell b,
@@ -179,11 +189,19 @@ foreach {name from to} {gate_p 2.465 -0.3  gate_n 3.295 -0.3} {
 track_rect vbl [expr {$resistor_x - 0.03}] [expr {2 * $axis - $resistor_x + 0.03}]
 
 # Each lo and rf track runs the whole width: lo drives cell a's quad and
-# cell b's coupling capacitors on the far side, rf the reverse.
-track_rect lop [expr {$finger_x + 0.6}] [expr {$mirror + 9.5}]
+# cell b's coupling capacitors on the far side, rf the reverse. All four run
+# as far as the lower capacitor's landing, so each carries the same length,
+# and a vss track between lon and rfp keeps the two pairs apart. Two more
+# outside the pairs give each of the four the same neighbours.
+track_rect lop [expr {$finger_x + 0.6}] [expr {$mirror + 15.06}]
 track_rect lon [expr {$finger_x + 0.6}] [expr {$mirror + 15.06}]
-track_rect rfp [expr {$finger_x - 9.5}] [expr {$finger_x + 17.6}]
+track_rect rfp [expr {$finger_x - 15.06}] [expr {$finger_x + 17.6}]
 track_rect rfn [expr {$finger_x - 15.06}] [expr {$finger_x + 17.6}]
+foreach name {shield_low shield shield_high} {
+    track_rect $name 0.3 [expr {$width - 0.3}]
+    via1_quad 0.75 [track_mid $name]
+    via1_quad [expr {$width - 0.75}] [track_mid $name]
+}
 
 # substrate ring
 proc band {layer inner outer} {
@@ -226,13 +244,13 @@ foreach {position spine} [list 0 [expr {$finger_x - 1.2}] 17 [expr {$mirror + 1.
 }
 
 # side columns, drawn for cell a and mirrored for cell b
-proc side_column {side upper_track lower_track out_track suffix} {
+proc side_column {side upper_track lower_track out_track dc_track suffix} {
     global finger_x axis track resistor_x
     set left $finger_x
 
     # tail link down to the tail's drain track
-    side_rect $side m1 [expr {$left - 3.05}] [expr {[lindex $track(tail_dc) 0] - 0.1}] [expr {$left - 2.45}] [expr {[lindex $track(tail) 1] + 0.1}]
-    via1_quad [side_x $side [expr {$left - 2.75}]] [track_mid tail_dc]
+    side_rect $side m1 [expr {$left - 3.05}] [expr {[lindex $track($dc_track) 0] - 0.1}] [expr {$left - 2.45}] [expr {[lindex $track(tail) 1] + 0.1}]
+    via1_quad [side_x $side [expr {$left - 2.75}]] [track_mid $dc_track]
     via1_quad [side_x $side [expr {$left - 2.75}]] [track_mid tail]
 
     # output up to its load
@@ -280,11 +298,6 @@ proc side_column {side upper_track lower_track out_track suffix} {
     side_rect $side m4 [expr {$left - 15.86}] 10.1 [expr {$left - 15.26}] [expr {[track_mid $lower_track] + 0.2}]
     landing [side_x $side [expr {$left - 15.56}]] [track_mid $lower_track] $side
 
-    # load resistor, beside its twin on the centre line
-    set x [side_x $side [expr {$axis - 6.48}]]
-    if {$side < 0} {set x [expr {$x - 5.73}]}
-    device load_$suffix sky130_fd_pr__res_high_po_5p73 $x 28.6 w 5.73 l 11 guard 0
-    side_rect $side m1 [expr {$axis - 6.46}] 43.0 [expr {$axis - 0.77}] 44.4
 
     # Load capacitor over the side column. It is flipped on cell a's side so
     # the met4 strip on its bottom plate faces the ring and the top plate
@@ -302,14 +315,51 @@ proc side_column {side upper_track lower_track out_track suffix} {
     side_rect $side m2 0.4 35.3 0.8 36.6
     via1_at [side_x $side 0.6] 35.55
 }
-side_column 1 rfp rfn outp a
-side_column -1 lop lon outn b
+side_column 1 rfp rfn outp tail_dc a
+side_column -1 lop lon outn tail_dc_b b
 
-# supply rail over the loads
-rect m1 [expr {$axis - 6.46}] 44.2 [expr {$axis + 6.46}] 45.4
+# loads
+# Each load is two 5.5 um segments in series, and the four segments form a
+# cross-coupled quad: outp's lower segment and outn's upper one on cell a's
+# side, the mirror on cell b's. Both loads then share one centroid, which
+# side by side sat 7.2 um apart. The lower segments end on the outputs where
+# the single loads did; the upper ones hang from the vdd rail.
+proc load_segment {name x y} {
+    device $name sky130_fd_pr__res_high_po_5p73 $x $y w 5.73 l 5.5 guard 0
+}
+set left_x [expr {$axis - 6.48}]
+set right_x [expr {$axis + 0.75}]
+load_segment load_p_out $left_x $load_y
+load_segment load_n_supply $left_x $load_upper_y
+load_segment load_n_out $right_x $load_y
+load_segment load_p_supply $right_x $load_upper_y
+
+# The segment heads carry metal1 over their last 2 um. Each link takes its
+# 0.5 mA through four via1, and the n link through four via2 as well.
+set upper_head [expr {$load_upper_y + 1.1}]
+set lower_head [expr {$load_y + $load_segment - 1.1}]
+
+# outp link on metal2: upper right head, down the right, across to the left
+via1_quad [expr {$axis + 3.2}] $upper_head
+via1_quad [expr {$axis - 3.2}] [expr {$lower_head + 0.3}]
+rect m2 [expr {$axis + 2.88}] [expr {$lower_head}] [expr {$axis + 3.52}] [expr {$upper_head + 0.3}]
+rect m2 [expr {$axis - 3.52}] [expr {$lower_head}] [expr {$axis + 3.52}] [expr {$lower_head + 0.6}]
+
+# outn link on metal3, crossing over it
+proc head_stack {x y} {
+    via1_span [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}] 0.03 0.03
+    via2_span [expr {$x - 0.34}] [expr {$y - 0.34}] [expr {$x + 0.34}] [expr {$y + 0.34}]
+}
+head_stack [expr {$axis - 1.8}] $upper_head
+head_stack [expr {$axis + 1.8}] [expr {$lower_head - 0.6}]
+rect m3 [expr {$axis - 2.17}] [expr {$upper_head - 0.37}] [expr {$axis + 2.17}] [expr {$upper_head + 0.37}]
+rect m3 [expr {$axis + 1.43}] [expr {$lower_head - 0.97}] [expr {$axis + 2.17}] [expr {$upper_head + 0.37}]
+
+# supply rail over the upper heads
+rect m1 [expr {$axis - 6.46}] [expr {$load_top - 0.76}] [expr {$axis + 6.46}] [expr {$load_top + 1.64}]
 
 # ports
-port_label vdd m1 [expr {$axis - 1.0}] 44.4 [expr {$axis + 1.0}] 45.2 1
+port_label vdd m1 [expr {$axis - 1.0}] [expr {$load_top + 0.64}] [expr {$axis + 1.0}] [expr {$load_top + 1.44}] 1
 port_label vss m1 [expr {$axis - 1.0}] 0.2 [expr {$axis + 1.0}] 1.0 2
 set index 3
 foreach {name x} [list lop [expr {$finger_x + 0.7}] lon [expr {$finger_x + 0.7}] rfp [expr {$finger_x + 17.0}] rfn [expr {$finger_x + 17.0}]] {
@@ -319,7 +369,7 @@ foreach {name x} [list lop [expr {$finger_x + 0.7}] lon [expr {$finger_x + 0.7}]
 }
 port_label outp m1 [expr {$finger_x - 4.0}] 27.8 [expr {$finger_x - 3.4}] 28.4 7
 port_label outn m1 [expr {$mirror + 3.4}] 27.8 [expr {$mirror + 4.0}] 28.4 8
-port_label nbias m1 [expr {$tail_a_x + 3.0}] [expr {$tail_y - 0.15}] [expr {$tail_a_x + 4.0}] [expr {$tail_y + 0.28}] 9
+port_label nbias m1 [expr {$tail_x + 3.0}] [expr {$tail_y - 0.15}] [expr {$tail_x + 4.0}] [expr {$tail_y + 0.28}] 9
 lassign $track(vbl) bottom top
 port_label vbl m2 [expr {$axis - 1.0}] $bottom [expr {$axis + 1.0}] $top 10
 

@@ -88,10 +88,19 @@ proc strap_vias {x0 ks straps name y0} {
     strip_vias $x0 $ks [expr {$bottom + 0.03}] [expr {$top - 0.03}]
 }
 
-proc strap_via2 {x straps name y0} {
+# A strap holds one row of via2. Where a load's current passes, three cuts
+# side by side carry its 0.6 mA at 42 % of their average-current figure,
+# growing from x away from the neighbouring wire (toward -1 or 1).
+proc strap_via2 {x straps name y0 {cuts 1} {toward 1}} {
     lassign [strap $straps $name $y0] bottom top
     set middle [expr {($bottom + $top) / 2}]
-    via2_span $x [expr {$middle - 0.14}] [expr {$x + 0.28}] [expr {$middle + 0.14}]
+    set length [expr {0.4 * $cuts - 0.12}]
+    if {$toward > 0} {
+        set x1 $x
+    } else {
+        set x1 [expr {$x + 0.28 - $length}]
+    }
+    via2_span $x1 [expr {$middle - 0.14}] [expr {$x1 + $length}] [expr {$middle + 0.14}]
 }
 
 proc strap_wire {x1 x2 straps name y0} {
@@ -170,9 +179,9 @@ proc stage {n centre out_a_x out_b_x in_a_x in_b_x load_length} {
     }
 
     # mid nodes up to the cascodes, one wire each in the gaps between halves
-    foreach name {mid_a mid_b} x [list [expr {$centre - 2.71}] [expr {$centre + 2.43}]] {
-        strap_via2 $x $pair_straps $name $y0
-        strap_via2 $x $cascode_straps $name $c0
+    foreach name {mid_a mid_b} x [list [expr {$centre - 2.71}] [expr {$centre + 2.43}]] toward {-1 1} {
+        strap_via2 $x $pair_straps $name $y0 3 $toward
+        strap_via2 $x $cascode_straps $name $c0 3 $toward
         rect m3 [expr {$x - 0.06}] [expr {[lindex [strap $pair_straps $name $y0] 0] - 0.03}] \
             [expr {$x + 0.34}] [expr {[lindex [strap $cascode_straps $name $c0] 1] + 0.03}]
     }
@@ -208,12 +217,13 @@ proc stage {n centre out_a_x out_b_x in_a_x in_b_x load_length} {
     rect m1 [expr {$centre - 0.15}] [expr {$c0 + 5.6}] [expr {$centre + 0.15}] [expr {$r0 + $load_length + 1.75}]
     rect m1 [expr {$centre - 3.18}] [expr {$r0 + $load_length + 2.055}] [expr {$centre + 3.18}] [expr {$r0 + 6.6}]
 
-    # load bottoms down to the cascode drains
-    foreach x [list [expr {$centre - 2.025}] [expr {$centre + 1.525}]] name {out_a out_b} {
-        via1_span [expr {$x + 0.1}] [expr {$r0 + 0.6}] [expr {$x + 0.4}] [expr {$r0 + 1.4}] 0.03 0.03
-        via2_span [expr {$x + 0.11}] [expr {$r0 + 0.7}] [expr {$x + 0.39}] [expr {$r0 + 1.3}]
+    # load bottoms down to the cascode drains, six via1 and six via2 under
+    # each load and three via2 on the strap, for 0.6 mA
+    foreach x [list [expr {$centre - 2.025}] [expr {$centre + 1.525}]] name {out_a out_b} toward {-1 1} {
+        via1_span [expr {$x - 0.3}] [expr {$r0 + 0.6}] [expr {$x + 0.8}] [expr {$r0 + 1.4}] 0.03 0.03
+        via2_span [expr {$x - 0.29}] [expr {$r0 + 0.6}] [expr {$x + 0.79}] [expr {$r0 + 1.4}]
         rect m3 $x [expr {[lindex [strap $cascode_straps $name $c0] 0] - 0.03}] [expr {$x + 0.5}] [expr {$r0 + 1.4}]
-        strap_via2 [expr {$x + 0.11}] $cascode_straps $name $c0
+        strap_via2 [expr {$x + 0.11}] $cascode_straps $name $c0 3 $toward
     }
 
     # outputs into the channel on the right

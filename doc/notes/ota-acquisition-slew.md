@@ -6,7 +6,7 @@ Two cures were open: steer the boost current by the coarse detector's decision, 
 
 ## Steered boost, built and not kept
 
-The 18 uA boost was pulled from the mirror's diode while the near window saw the average above +40 mV, from the output while below -40 mV, and into the pair's tail inside the window. The decision comes from the 70 ns acquiring average, so a relay would overshoot by slew times lag and could cycle across the window. Two set-reset latches allowed one steering pass per acquisition. A separate review session that had no part in the design read the proposal with only the specification and the architecture beside it before it was built (rows L1 to L13 of the design review).
+The 18 uA boost was pulled from the mirror's diode while the near window saw the average above +40 mV, from the output while below -40 mV, and into the pair's tail inside the window. The decision comes from the 70 ns acquiring average, so a relay would overshoot by slew times lag and could cycle across the window. Two set-reset latches allowed one steering pass per acquisition. A separate review session that had no part in the design read the proposal with only the specification and the architecture beside it before it was built (rows A1 to A13 of the design review).
 
 Every run here is the chain deck with the coarse detector's states saved as well, on working copies of `spice/ota.spice` that were not committed, schematic OTA, limiter and Gilbert cell extracted. Lock times in us.
 
