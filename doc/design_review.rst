@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading it against the specification, the kit's model cards and a behavioural model of the loop. A second reading of the plan added cases S1 to S3. Findings met while building the first circuits are listed as B rows. The first whole chain was then reviewed by reading its netlists and waveforms and by running its own benches with other starts, stimuli and corners, which gave the P rows. The real-number model was checked against the transistor chain at every locked corner and its parameter benches against the block benches, which gave the M rows. Power-down and hold were reviewed before they were built, by reading and by small decks at tt, ss_cold and ff at 85 C, which gave D1 to D5, and building them gave D6 to D10. The loop's acquisition at the hot low-R crossing and its static error at fs gave E1 and E2. A steered acquisition current was proposed for E1, and a separate review session that had no part in the design read it with only the specification and the plan beside it before it was built, which gave A1 to A13. Each row names the check that now covers it. Where a check still fails, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading it against the specification, the kit's model cards and a behavioural model of the loop. A second reading of the plan added cases S1 to S3. Findings met while building the first circuits are listed as B rows. The first whole chain was then reviewed by reading its netlists and waveforms and by running its own benches with other starts, stimuli and corners, which gave the P rows. The real-number model was checked against the transistor chain at every locked corner and its parameter benches against the block benches, which gave the M rows. Power-down and hold were reviewed before they were built, by reading and by small decks at tt, ss_cold and ff at 85 C, which gave D1 to D5, and building them gave D6 to D10. The loop's acquisition at the hot low-R crossing and its static error at fs gave E1 and E2. A steered acquisition current was proposed for E1, and a separate review session that had no part in the design read it with only the specification and the plan beside it before it was built, which gave A1 to A13. The drawn limiter and Gilbert cell were reviewed from their scripts, GDS and extraction, which gave L1 to L4. Each row names the check that now covers it. Where a check still fails, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -317,3 +317,23 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - low
      - Run with a W=40 L=2 pair: 20 kohm and 0.5 pF at the pair's gates slowed the final approach at ss_cold (1.616 and 1.55 us against 1.475 and 1.285 us) and moved the residual at fs by 1.4 mV, so it was not kept.
      - the runs of ``doc/notes/ota-acquisition-slew.md``
+   * - L1
+     - Each limiter load's 0.6 mA passed through one via2 cut on its drain strap, one under the load and two via1 cuts, against 0.48 mA a via2 cut and 0.29 mA a via1 cut at 90 C, with no second cut on the signal path.
+     - high
+     - Three via2 side by side on every strap a load's current crosses, six via1 and six via2 under each load. Every drawn block's note has a table of its current paths against the standard-cell LEF's figures.
+     - ``signoff run signoff/limiter.toml`` (DRC, LVS, rows); the tables in the layout notes, counted on the GDS
+   * - L2
+     - The extraction put the MIM top plate's own met4-over-met3 overlap across every MIM: 13.4 fF on each limiter input MIM, 6.2 fF on each Gilbert coupling MIM and 18.0 fF on each Gilbert load MIM, about 4 %.
+     - medium
+     - The extraction takes each MIM cell's own coupling, extracted alone, off the capacitor between its two nets and keeps what the wiring adds. The limiter's rows moved from 0.8407 to 0.8391 and 4.157 to 4.119 deg, the Gilbert cell's offset from -0.338 to 0.558 mV to -0.331 to 0.572 mV.
+     - ``tests/mim_coupling.test``; ``doc/notes/layout-mim-coupling.md``; the limiter's and Gilbert cell's own rows
+   * - L3
+     - The Gilbert tails sat side by side with centroids 8.6 um apart, and each load was one segment, the two 7.2 um apart.
+     - low
+     - The tails are one nf=20 row with drain strips A B B A A B B A A B (centroids 0.3 um apart), and each load is two series segments in a cross-coupled quad with a common centroid.
+     - ``offset_at_lock`` on the drawn Gilbert cell; the chain's ``centre_error``
+   * - L4
+     - The tracks ran lop, lon, rfp, rfn, so lon sat beside rfp (1.63 fF), and lon and rfn ran 5.6 um further than lop and rfp.
+     - low
+     - A vss track between the pairs and one outside each, and all four tracks equally long. lon to rfp is now 0.17 fF.
+     - ``offset_at_lock`` on the drawn Gilbert cell; ``doc/notes/gilbert-layout.md``
