@@ -19,11 +19,4 @@ XR2N v2n vss vss sky130_fd_pr__res_high_po W=0.35 L=20
 * V1 at vcm1, 10 kohm
 XR1P v1p vcm1 vss sky130_fd_pr__res_high_po W=0.35 L=10
 XR1N v1n vcm1 vss sky130_fd_pr__res_high_po W=0.35 L=10
-
-* estimated wire, tank node to limiter B and the pads
-CW2P v2p vss 20f
-CW2N v2n vss 20f
-* estimated wire, MIM bottom plate and V1 routing
-CW1P v1p vss 40f
-CW1N v1n vss 40f
 .ends discriminator

@@ -39,5 +39,4 @@ XM17 dout sleep vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=
 XM18 awake sleep vdd vdd sky130_fd_pr__pfet_01v8_hvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XM12 dout x1 awake vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-CW1 dout vss 5f $ estimated wire
 .ends slicer
