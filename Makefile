@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 STIMULUS := tests/cases/fsk_packet.inc
 STIMULUS_400 := tests/cases/fsk_packet_400.inc
 RUN_BITS := 1111111111111111111111111111111
-LAYOUTS := limiter gilbert
+LAYOUTS := limiter gilbert discriminator ota slicer bias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all stimulus test chain check signoff layout limiter varactor ota-range gilbert slicer bias blocks varactor-nqs crossings crossings-chain stretch-chain plots clean
@@ -27,8 +27,7 @@ chain: stimulus
 
 # drawn blocks alone first, then the whole chain
 signoff: stimulus layout
-	$(SIGNOFF) run signoff/limiter.toml
-	$(SIGNOFF) run signoff/gilbert.toml
+	for cell in $(LAYOUTS); do $(SIGNOFF) run signoff/$$cell.toml || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff

@@ -13,8 +13,6 @@ XR4 filtern bottomn vss sky130_fd_pr__res_high_po W=1.41 L=96.95
 XM92 bottomp en vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM93 bottomn en vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC2 filtern vss sky130_fd_pr__cap_mim_m3_1 W=12.3 L=12.3
-CWfilterp filterp vss 20f $ estimated wire
-CWfiltern filtern vss 20f $ estimated wire
 
 * input pair and mirror
 * W/L=20 keeps the pair near weak inversion at 12 uA a side, where W/L=5 left it
@@ -27,7 +25,6 @@ XM2 drive filtern tail vss sky130_fd_pr__nfet_01v8 W=80 L=4 nf=8 ad=11.6 as=14.5
 XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ lvt keeps XM1 out of triode at ss_cold
 XM4 drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XM94 mirror en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror off in power-down
-CWdrive drive vss 10f $ estimated wire
 
 * two-step tail
 * Widths follow the measured current. Below about 2 um a device loses some 0.4 um of width,
@@ -36,7 +33,6 @@ XM95 tail en sink vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd
 XM5 sink nbias vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6 uA, tracking
 XM6 boost nbias vss vss sky130_fd_pr__nfet_01v8 W=4.1 L=0.5 nf=1 ad=1.189 as=1.189 pd=8.78 ps=8.78 $ 18 uA more while acquiring
 XM7 sink acquire boost vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWacquire acquire vss 10f $ estimated wire
 
 * filter capacitor switch
 * Standard-threshold devices at L=0.5 leak pA when open, even at ff and 85 C,
@@ -58,17 +54,17 @@ XM86 close closeb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 a
 XM87 close closeb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * filter capacitor, 19 pF, the varactor adds about 1 pF
-XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=68.8 L=68.8
-XC4 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=68.8 L=68.8
-CWvctrl vctrl vss 30f $ estimated wire
+* The kit's MIM is at most 30 um on a side, so the two 68.8 um plates are drawn as
+* twelve 28 um units. The area is 0.6 % less and the longer perimeter makes it up:
+* 0.2 % more capacitance at nominal, 0.7 % more at the high corner.
+XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=28 L=28 m=6
+XC4 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=28 L=28 m=6
 
 * coarse average
 XR5 filterp averagep vss sky130_fd_pr__res_high_po W=0.35 L=299 $ 300 kohm, 600 ns with XC5 and the comparator gates
 XC5 averagep vss sky130_fd_pr__cap_mim_m3_1 W=28.13 L=28.13
 XR6 filtern averagen vss sky130_fd_pr__res_high_po W=0.35 L=299
 XC6 averagen vss sky130_fd_pr__cap_mim_m3_1 W=28.13 L=28.13
-CWaveragep averagep vss 15f $ estimated wire
-CWaveragen averagen vss 15f $ estimated wire
 
 * faster average while acquiring
 * A 40 kohm path beside XR5 and XR6 brings the average to about 70 ns, so it
@@ -152,7 +148,7 @@ XM511 waiting awake vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218
 * once and the timer would count its 200 ns while the detector is dead and then
 * through its wake transient. An RC on en keeps the hold for 85 to 170 ns more.
 XR9 en enslow vss sky130_fd_pr__res_high_po W=0.35 L=82 $ about 75 kohm
-XC8 enslow vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF
+XC8 enslow vss sky130_fd_pr__cap_mim_m3_1 W=22.6 L=22.6 m=2 $ 2 pF, two units since a MIM is at most 30 um; 0.25 % more capacitance than one 32 um plate
 XM512 asleep enslow vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM513 asleep enslow vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM514 awake asleep vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -183,7 +179,6 @@ XM59 timer abovefar vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 
 XM60 timer belowfar vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM61 timer starting vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC7 timer vss sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5 $ 200 ns to the inverter threshold, so a lock late in the preamble still hands over before the data
-CWtimer timer vss 10f $ estimated wire
 
 * mode outputs
 XM67 acquire timer vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
