@@ -508,7 +508,10 @@ foreach name [array names row_right] {
 # The bottom plates of every MIM are vss and share one metal 3 sheet, so no
 # plate needs a strap of its own and no unrelated metal 3 comes near a MIM.
 # Top plates leave on metal 4 lanes to their bus columns.
+# The generator draws at most 30 um on a side and says nothing when asked
+# for more, so a larger plate stops the script.
 proc mim {name w x y} {
+    if {$w > 30} {error "MIM $name: $w um is over the generator's 30 um"}
     return [device $name sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $w]
 }
 
