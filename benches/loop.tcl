@@ -27,13 +27,18 @@ proc simulate {name body} {
     puts $handle ".end"
     close $handle
     set log [file join $folder $name.log]
+    set notes [file join $folder $name.stderr.log]
     cd $folder
-    if {[catch {exec -ignorestderr ngspice -b $deck > $log 2>@1} message]} {
+    # notes on stderr apart, so that none lands inside a figure's line
+    if {[catch {exec -ignorestderr ngspice -b $deck > $log 2> $notes} message]} {
         error "loop: ngspice failed on $name: $message"
     }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
+    set text ""
+    foreach file [list $notes $log] {
+        set handle [open $file r]
+        append text [read $handle] "\n"
+        close $handle
+    }
     foreach line [split $text "\n"] {
         if {[regexp {^\s*(Error|ERROR|error:)|Timestep too small|simulation\(s\) aborted} $line]} {
             error "loop: $name: $line"

@@ -57,6 +57,11 @@ vcontrol vctrl 0 {vhold}
 .tran 20p 140n
 .save v(xota.filterp) v(xota.filtern) i(vcontrol) v(xota.acquire)
 .include integration.inc
+* With every block drawn, 7 of 40 mismatch samples at ss_cold stopped on a bit edge
+* with a timestep too small at a device's body node. A little of the trapezoidal
+* rule's own damping (xmu below 0.5) lets every sample through, and reads the
+* centre within 0.1 MHz of gear at 5 ps, where plain trapezoidal read 0.25 MHz high.
+.options xmu=0.45
 
 .control
 run

@@ -7,7 +7,8 @@
 # the environment: BLOCK=limiter magic ... layout/extract.tcl
 #
 # The capacitance that each MIM's own top-plate strap adds between its two
-# terminals comes out afterwards (layout/mim_coupling.tcl).
+# terminals comes out afterwards (layout/mim_coupling.tcl), and merged
+# transistors get the mismatch of their whole area (layout/merged_devices.tcl).
 crashbackups stop
 drc off
 set block $env(BLOCK)
@@ -50,9 +51,11 @@ foreach cell [cellname list allcells] {
 set file [open $block.spice.raw]
 lassign [mim_coupling::strip [read $file] $lone] text changes
 close $file
+source [file join [file dirname [info script]] merged_devices.tcl]
+lassign [merged_devices::mult $text] text merged
 set lines [split $text \n]
 set file [open $block.spice w]
 puts $file [join [linsert $lines 1 {*}[mim_coupling::report $changes]] \n]
 close $file
-puts "$block: [llength $changes] MIM node pairs stripped of their own coupling"
+puts "$block: [llength $changes] MIM node pairs stripped of their own coupling, $merged merged transistors given mult"
 quit -noprompt

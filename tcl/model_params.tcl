@@ -62,16 +62,24 @@ proc model_params::check_log {name text} {
 }
 
 # Runs one deck in the folder and returns its log
+#
+# ngspice's notes go to stderr unbuffered while its output is buffered, and
+# one written into the middle of a figure's line once voided the run (gmin
+# stepping notes on the drawn OTA), so the two go to separate logs.
 proc model_params::simulate {folder name body} {
     set deck [write_deck $folder $name $body]
     set log [file join $folder $name.log]
+    set notes [file join $folder $name.stderr.log]
     set here [pwd]
     cd $folder
-    set failed [catch {exec -ignorestderr ngspice -b $deck > $log 2>@1} message]
+    set failed [catch {exec -ignorestderr ngspice -b $deck > $log 2> $notes} message]
     cd $here
     if {$failed} {
         error "model_params: ngspice failed on $name: $message"
     }
+    set handle [open $notes r]
+    check_log $name [read $handle]
+    close $handle
     set handle [open $log r]
     set text [read $handle]
     close $handle

@@ -13,3 +13,7 @@ Small inputs written for the Tcl tests. The waveform files follow the table that
 `wake_packet.inc` (1 us of 1010 preamble and a PRBS7, starting at en rising 300 ns into the run) and `hold_packet.inc` (the chain's preamble, a PRBS7, 1000 ones and a PRBS7) are the warm-start and hold packets, written by `tcl/stimulus.tcl --wake` and `--hold` and checked against the generator.
 
 `chain_lock_points.csv` holds vctrl at lock for each corner, tank error and start rail of a set of chain runs. `tcl/lock_points.tcl` writes it from the chain's run folders, and its first line names them. The wake bench starts vctrl 50 mV either side of these points. The folders `lock_points/`, `lock_points_garbled/`, `lock_points_missing/` and `lock_points_unlocked/` are small run folders in the same layout for the generator's tests. The first is a good set, and the others hold a damaged number, a missing lock point and a run that never locked.
+
+`mim_lone.spice` and `mim_block.spice` are small netlists in the form that Magic's ext2spice writes: one 12 by 12 um MIM extracted alone, and a block with three MIMs, a capacitor pair split over two lines and a multiplier, for the tests of the extraction's MIM coupling step.
+
+`merged_block.spice` is a small netlist in the same form with merged transistors (whole, fractional and single counts), a resistor and a capacitor, for the tests of the step that gives merged transistors the mismatch of their whole area.
