@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading it against the specification, the kit's model cards and a behavioural model of the loop. A second reading of the plan added cases S1 to S3. Findings met while building the first circuits are listed as B rows. The first whole chain was then reviewed by reading its netlists and waveforms and by running its own benches with other starts, stimuli and corners, which gave the P rows. The real-number model was checked against the transistor chain at every locked corner and its parameter benches against the block benches, which gave the M rows. Power-down and hold were reviewed before they were built, by reading and by small decks at tt, ss_cold and ff at 85 C, which gave D1 to D5, and building them gave D6 to D10. The loop's acquisition at the hot low-R crossing and its static error at fs gave E1 and E2. A steered acquisition current was proposed for E1, and a separate review session that had no part in the design read it with only the specification and the plan beside it before it was built, which gave A1 to A13. The drawn limiter and Gilbert cell were reviewed from their scripts, GDS and extraction, which gave L1 to L4. Each row names the check that now covers it. Where a check still fails, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading it against the specification, the kit's model cards and a behavioural model of the loop. A second reading of the plan added cases S1 to S3. Findings met while building the first circuits are listed as B rows. The first whole chain was then reviewed by reading its netlists and waveforms and by running its own benches with other starts, stimuli and corners, which gave the P rows. The real-number model was checked against the transistor chain at every locked corner and its parameter benches against the block benches, which gave the M rows. Power-down and hold were reviewed before they were built, by reading and by small decks at tt, ss_cold and ff at 85 C, which gave D1 to D5, and building them gave D6 to D10. The loop's acquisition at the hot low-R crossing and its static error at fs gave E1 and E2. A steered acquisition current was proposed for E1, and a separate review session that had no part in the design read it with only the specification and the plan beside it before it was built, which gave A1 to A13. The drawn limiter and Gilbert cell were reviewed from their scripts, GDS and extraction, which gave L1 to L4. Drawing the discriminator, OTA, slicer and bias and running the chain on all six extractions gave N1 to N8. Each row names the check that now covers it. Where a check still fails, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -337,3 +337,44 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - low
      - A vss track between the pairs and one outside each, and all four tracks equally long. lon to rfp is now 0.17 fF.
      - ``offset_at_lock`` on the drawn Gilbert cell; ``doc/notes/gilbert-layout.md``
+   * - N1
+     - The extraction writes each varactor half as 60 fingers of 10.5 um (M=60), where the schematic has one device of W=630 um with nf=60, and the kit's pfet card treats the two differently near flat band. The centre at vctrl = 0 fell by 28 to 47 MHz (4 MHz of it wiring), which leaves 4.7 MHz above 2016 MHz at ss_cold with L at +10 % and both limiters drawn.
+     - medium
+     - None to the circuit. The chain simulates the drawn form. The discriminator's own row holds the centre at vctrl = 0 with L at +10 % above 2016 MHz at every corner.
+     - ``centre_at_zero`` in ``signoff/discriminator.toml``; the chain's lock rows from 0 V with L at +10 %; ``doc/notes/discriminator-layout-finger-merge.md``
+   * - N2
+     - Each varactor finger is contacted at one end, some 8 ohm of gate resistance a half and a Q near 10 at 2 GHz, and no run sees it (the card has no gate resistance and the extraction is capacitance only). A scratch chain run at tt with 8 ohm a half read the eye 16 % low (552 against 657 mV).
+     - medium
+     - Not fixed. Contacts at both ends would bring it near 2 ohm but add 8 to 15 fF on each V2 node, which the centre at vctrl = 0 has no room for (N1). The eye keeps a wide margin over its row.
+     - ``doc/notes/discriminator-varactor-gate-resistance.md`` (a hand run, no row)
+   * - N3
+     - Merged fingers carried one finger's mismatch: the card sizes its sample by sqrt(l*w*mult) with w one finger's width and mult at 1, so the OTA pair's threshold mismatch read sqrt(8) times the schematic's.
+     - medium
+     - The extraction adds mult=N to every merged transistor.
+     - ``tests/merged_devices.test``; ``centre_error``
+   * - N4
+     - The drawn OTA's wiring slows its coarse detector: the hand-back to tracking comes 72 to 130 ns later and the start-up release 35 to 77 ns later over the corners, and the OTA is 51955 um2, three quarters of the blocks' area, most of it routing channels.
+     - medium
+     - The averages, the comparator outputs, the pair's gates and drive were moved apart or onto short columns of their own (``doc/notes/ota-layout-wire-load.md``). The area stands until the macro is floor-planned.
+     - the chain's lock rows at every corner; ``time_to_tracking_hot``; ``startup_acquiring``
+   * - N5
+     - Under the kit's HSPICE-compatible parsing every point of ota_range's threshold sweep needs gmin stepping, and on the drawn OTA the bench took 20 minutes at tt.
+     - low
+     - 5 mV steps with KLU read the thresholds within 0.05 mV of 0.5 mV steps, and the bench takes 84 s.
+     - ``divider_ratio`` in ``signoff/ota.toml``; ``doc/notes/ota-range-dc-sweep.md``
+   * - N6
+     - With every block drawn, 7 of 40 mismatch samples of the offset bench at ss_cold stopped on a bit edge with a timestep too small at a device's body node.
+     - medium
+     - The offset bench damps the trapezoidal rule a little (xmu 0.45), which reads within 0.1 MHz of gear at 5 ps.
+     - ``centre_error``; ``doc/notes/offset-timestep.md``
+   * - N7
+     - The planted OTA faults edited the schematic alone, which no run of the chain's configuration reads once the OTA is drawn.
+     - high
+     - Three now edit the schematic and the drawn OTA alike and rebuild the layout. The RF-CF capacitor slip cannot be drawn (the generator stops at 30 um) and moved to the OTA's LVS. The loop tolerates the nearest drawable slip, the RF-CF resistors ten times too long, at 46.3 degrees.
+     - the faults check of ``signoff/daufsk.toml`` and ``signoff/ota.toml``; ``doc/notes/faults-drawn-ota.md``
+   * - N8
+     - ngspice's gmin notes, unbuffered on stderr, landed inside a figure's line of the model's OTA sub-deck, and the model's parameters failed to read.
+     - low
+     - The model's and the loop's command benches keep ngspice's stderr in a log of its own, and both logs are checked for errors.
+     - ``model_params`` and ``model`` benches in the sign-off run
+

@@ -350,6 +350,7 @@ row logic_p p {
     {dev m4 plvt 4 2 4 {vdd drive vdd drive vdd} mirror}
     {tap}
     {dev m94 p 0.42 0.15 1 {vdd mirror} en}
+    {dev m98 p 0.84 0.5 1 {vdd drive} en}
     {dev m81 p 0.84 0.15 1 {vdd released} hold}
     {dev m84 p 0.84 0.15 1 {vdd closeb} en}
     {dev m85 p 0.84 0.15 1 {closeb vdd} released}

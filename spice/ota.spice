@@ -25,6 +25,10 @@ XM2 drive filtern tail vss sky130_fd_pr__nfet_01v8 W=80 L=4 nf=8 ad=11.6 as=14.5
 XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ lvt keeps XM1 out of triode at ss_cold
 XM4 drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XM94 mirror en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror off in power-down
+* With the mirror off and the switch open, drive floated in power-down and drifted by
+* some 0.1 V/us for microseconds, which its 10 fF of wiring beside vctrl carried in as
+* 1 nA. Held at vdd it stays put. L=0.5 leaks pA into the running OTA at ff and 85 C.
+XM98 drive en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * two-step tail
 * Widths follow the measured current. Below about 2 um a device loses some 0.4 um of width,

@@ -12,16 +12,16 @@ namespace eval datasheet {
         control_ripple_long_run "vctrl ripple, peak to peak" "PRBS7 and 31 ones" mV extracted
         control_margin "vctrl distance to either rail" "over the PRBS7" V extracted
         bit_errors "Bit errors over the PRBS7" "60 mV input" "" extracted
-        loop_phase_margin "Centering loop phase margin" "worse tail step" deg "extracted front end, schematic OTA"
-        centre_error "Centre error from offsets" "40 mismatch samples at ss_cold" MHz "extracted Gilbert cell, schematic OTA"
-        time_to_tracking_hot "Time to tracking, quiet input" "ff, 85 C" ns schematic
-        startup_acquiring "Coarse detector acquiring after a supply ramp" "200 ns and 20 us ramps, share of vdd" "" schematic
+        loop_phase_margin "Centering loop phase margin" "worse tail step" deg extracted
+        centre_error "Centre error from offsets" "40 mismatch samples at ss_cold" MHz extracted
+        time_to_tracking_hot "Time to tracking, quiet input" "ff, 85 C" ns extracted
+        startup_acquiring "Coarse detector acquiring after a supply ramp" "200 ns and 20 us ramps, share of vdd" "" extracted
         powerdown_current "Supply current in power-down" "en at 0, bias current left out" uA extracted
         powerdown_current_hot "Supply current in power-down" "en at 0, ff, 1.98 V, 85 C" uA extracted
         powerdown_leakage "Leakage into vctrl in power-down" "en at 0, vctrl at 1.0 V" nA extracted
-        hold_leakage "Leakage into vctrl with hold at 1" "detector at a full tone, vctrl at 1.0 V" nA schematic
+        hold_leakage "Leakage into vctrl with hold at 1" "detector at a full tone, vctrl at 1.0 V" nA extracted
         powerdown_step "Step on vctrl when en falls" "" mV extracted
-        hold_step "Step on vctrl when hold rises" "" mV schematic
+        hold_step "Step on vctrl when hold rises" "" mV extracted
         wake_lock_time_typical "Lock after en rises" "vctrl 50 mV above the lock point, 1 us preamble" us extracted
     }
 }

@@ -234,11 +234,30 @@ The centre error from the Gilbert cell's and the OTA's offsets was run on 40 fix
 
 ## Layout
 
-The limiters and the Gilbert cell are drawn in Magic from the kit's device generators, with common-centroid input pairs, and are clean in the kit's KLayout deck and Magic's rules and match their schematics. The limiter is 3216 um2 and the Gilbert cell 2537 um2. The limiter's cascode gates come out on their own pin (vcas), which the bias block drives to vdd, and to vss in power-down. The bias, discriminator, OTA and slicer are not drawn yet.
+Every block is drawn in Magic from the kit's device generators by a script of its own under layout/, and every chain, offset, loop, power-down and wake run simulates the six blocks' capacitance-only extraction. Each block is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic in LVS and meets its own row at the four locked corners, each in a configuration of its own (`signoff run signoff/BLOCK.toml`). The macro that places them is not drawn yet.
+
+| Block | Size | Area | Matching |
+|---|---|---|---|
+| limiter | 69.61 x 46.20 um | 3216 um2 | input pairs and cascodes ABBA with end dummies, loads side by side |
+| gilbert | 53.97 x 52.16 um | 2815 um2 | pairs and quads ABBA, tails interdigitated, loads a cross-coupled quad, vss tracks between and beside the lo and rf pairs |
+| discriminator | 114.36 x 34.90 um | 3991 um2 | varactor halves a 2 by 2 common-centroid quad in one n-well on vctrl, C1 and the bias resistors mirrored |
+| ota | 245.0 x 212.1 um | 51955 um2 | input pair ABBAABBA with end dummies, mirror side by side, RF-CF dividers interleaved, each comparator pair ABBA |
+| slicer | 31.5 x 52.8 um | 1663 um2 | both pairs ABBA with end dummies, loads and mirror side by side |
+| bias | 66.4 x 65.0 um | 4316 um2 | master diode beside its copy, pfet mirror interleaved with dummies, reference legs side by side |
+
+The OTA takes three quarters of the area. Its 19 pF filter capacitor is twelve 28 um MIMs, and most of the rest is the routing channels between its rows of small devices. The varactor's n-well on vctrl is 1556 um2. The drawn blocks carry their own wiring, which moved the figures against the schematics with estimated wire loads: the slicer's delay at 80 mV went from 0.32 to 0.47 ns at ss_hot, the centre at vctrl = 0 fell by 28 to 47 MHz, most of it from the form in which the extraction writes the varactor, and the coarse detector hands back to tracking some 70 to 130 ns later. The varactor's gate resistance, about 8 ohm a half with each finger contacted at one end, is in no run, and a hand run with it took 16 % off the eye at tt.
 
 ![limiter layout](plots/layout_limiter.png)
 
 ![Gilbert cell layout](plots/layout_gilbert.png)
+
+![discriminator layout](plots/layout_discriminator.png)
+
+![OTA layout](plots/layout_ota.png)
+
+![slicer layout](plots/layout_slicer.png)
+
+![bias layout](plots/layout_bias.png)
 
 ## Application notes
 
