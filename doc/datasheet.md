@@ -48,31 +48,31 @@ The inductor's loss should be split as in the verification benches: a series res
 
 ## Electrical characteristics
 
-Over the locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), each with high R and C, and ff_cold (1.98 V, -40 C) with low R and C. Each chain figure is taken with the inductor 10 % low and 10 % high, from a discharged filter capacitor unless the row says VDD, with a 60 mV source and a 200 ns supply ramp. Typical is the mean of the tt runs. The limiter and the Gilbert cell are their capacitance-only extraction (extracted), the other blocks their schematics with estimated wire loads (schematic). Every figure in this table comes from the sign-off run that `.ci/run` made in a clean clone at revision 51c2f3b (`signoff run signoff/daufsk.toml`), written by `tclsh tcl/datasheet_table.tcl build/signoff/daufsk/spec/values.csv`. en is at 1 and hold at 0 in every chain run.
+Over the locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), each with high R and C, and ff_cold (1.98 V, -40 C) with low R and C. Each chain figure is taken with the inductor 10 % low and 10 % high, from a discharged filter capacitor unless the row says VDD, with a 60 mV source and a 200 ns supply ramp. Typical is the mean of the tt runs. All six blocks are their capacitance-only extraction (extracted). Every figure in this table comes from the sign-off run that `.ci/run` made in a clean clone at revision c20d88c (`signoff run signoff/daufsk.toml`), written by `tclsh tcl/datasheet_table.tcl build/signoff/daufsk/spec/values.csv`. en is at 1 and hold at 0 in every chain run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Runs | Netlist |
 |---|---|---|---|---|---|---|---|
-| Supply current | over the PRBS7, L nominal | 9.414 | 9.414 | 9.414 | mA | 1 | extracted |
-| Lock time from 0 V | L at -10 and +10 % | 0.727 | 0.8755 | 1.222 | us | 8 | extracted |
-| Lock time from VDD | L at +10 % | 0.983 | 1.075 | 1.226 | us | 4 | extracted |
-| Slicer-input eye, differential | PRBS7, 60 mV input | 509.5 | 609.7 | 749.9 | mV | 8 | extracted |
-| vctrl ripple, peak to peak | over the PRBS7 | 24.57 | 28.93 | 35.01 | mV | 8 | extracted |
-| vctrl ripple, peak to peak | PRBS7 and 31 ones | 56.3 | 66.42 | 76.99 | mV | 8 | extracted |
-| vctrl distance to either rail | over the PRBS7 | 0.5325 | 0.7946 | 0.95 | V | 8 | extracted |
+| Supply current | over the PRBS7, L nominal | 9.417 | 9.417 | 9.417 | mA | 1 | extracted |
+| Lock time from 0 V | L at -10 and +10 % | 0.815 | 0.876 | 1.451 | us | 8 | extracted |
+| Lock time from VDD | L at +10 % | 0.949 | 1.041 | 1.21 | us | 4 | extracted |
+| Slicer-input eye, differential | PRBS7, 60 mV input | 555.6 | 663.7 | 830.4 | mV | 8 | extracted |
+| vctrl ripple, peak to peak | over the PRBS7 | 24.85 | 29.52 | 35.44 | mV | 8 | extracted |
+| vctrl ripple, peak to peak | PRBS7 and 31 ones | 56.3 | 66.54 | 76.3 | mV | 8 | extracted |
+| vctrl distance to either rail | over the PRBS7 | 0.5375 | 0.7935 | 0.9425 | V | 8 | extracted |
 | Bit errors over the PRBS7 | 60 mV input | 0 | 0 | 0 |  | 8 | extracted |
-| Centering loop phase margin | worse tail step | 71.34 | 80.76 | 82.54 | deg | 8 | extracted front end, schematic OTA |
-| Centre error from offsets | 40 mismatch samples at ss_cold | 1.779 | - | 25.44 | MHz | 40 | extracted Gilbert cell, schematic OTA |
-| Time to tracking, quiet input | ff, 85 C | 182.2 | - | 182.2 | ns | 1 | schematic |
-| Coarse detector acquiring after a supply ramp | 200 ns and 20 us ramps, share of vdd | 0.9989 | 0.9993 | 0.9997 |  | 16 | schematic |
-| Supply current in power-down | en at 0, bias current left out | 0.006037 | 0.01179 | 0.03519 | uA | 4 | extracted |
-| Supply current in power-down | en at 0, ff, 1.98 V, 85 C | 0.5798 | - | 0.5798 | uA | 1 | extracted |
-| Leakage into vctrl in power-down | en at 0, vctrl at 1.0 V | 2.105e-05 | 0.00013 | 0.002433 | nA | 4 | extracted |
-| Leakage into vctrl with hold at 1 | detector at a full tone, vctrl at 1.0 V | 1.977e-05 | 0.0001965 | 0.001628 | nA | 4 | schematic |
-| Step on vctrl when en falls |  | 0.001312 | 0.04995 | 0.1337 | mV | 4 | extracted |
-| Step on vctrl when hold rises |  | 0.01528 | 0.02376 | 0.1554 | mV | 4 | schematic |
-| Lock after en rises | vctrl 50 mV above the lock point, 1 us preamble | 0.4427 | 0.4427 | 0.4427 | us | 1 | extracted |
+| Centering loop phase margin | worse tail step | 66.01 | 79.54 | 81.49 | deg | 8 | extracted |
+| Centre error from offsets | 40 mismatch samples at ss_cold | 12.81 | - | 31.5 | MHz | 40 | extracted |
+| Time to tracking, quiet input | ff, 85 C | 170.9 | - | 170.9 | ns | 1 | extracted |
+| Coarse detector acquiring after a supply ramp | 200 ns and 20 us ramps, share of vdd | 0.9932 | 0.9968 | 0.999 |  | 16 | extracted |
+| Supply current in power-down | en at 0, bias current left out | 0.01312 | 0.02522 | 0.06428 | uA | 4 | extracted |
+| Supply current in power-down | en at 0, ff, 1.98 V, 85 C | 0.5906 | - | 0.5906 | uA | 1 | extracted |
+| Leakage into vctrl in power-down | en at 0, vctrl at 1.0 V | 0.0005768 | 0.009153 | 0.06081 | nA | 4 | extracted |
+| Leakage into vctrl with hold at 1 | detector at a full tone, vctrl at 1.0 V | 0.0005723 | 0.001121 | 0.002127 | nA | 4 | extracted |
+| Step on vctrl when en falls |  | 0.8158 | 1.45 | 2.474 | mV | 4 | extracted |
+| Step on vctrl when hold rises |  | 0.05763 | 0.1664 | 0.1664 | mV | 4 | extracted |
+| Lock after en rises | vctrl 50 mV above the lock point, 1 us preamble | 0.402 | 0.402 | 0.402 | us | 1 | extracted |
 
-The blocks on their own at tt, limiter and Gilbert cell extracted:
+The blocks on their own at tt, from the runs named, which were made before the other four blocks were drawn, with the limiter and Gilbert cell extracted:
 
 | Parameter | Value | Run |
 |---|---|---|
@@ -183,29 +183,29 @@ The model's eye agrees within 5 % at every locked corner but ff_cold, where it r
 
 ## Start-up
 
-The supply may ramp in 200 ns to 20 us, with the bias current present or rising with the supply. A start-up hold keeps the coarse detector acquiring until its comparators have headroom, and it comes up acquiring at every corner after both ramps (at least 0.999 of vdd on its acquire output). From a discharged filter capacitor the loop locks within 1.222 us (ss_cold, L -10 %), and from VDD within 1.226 us (ss_hot), in the sign-off run at revision 51c2f3b. Data sent before lock may be wrong, which is why the packet starts with 2 us of 1010.
+The supply may ramp in 200 ns to 20 us, with the bias current present or rising with the supply. A start-up hold keeps the coarse detector acquiring until its comparators have headroom, and it comes up acquiring at every corner after both ramps (at least 0.993 of vdd on its acquire output). From a discharged filter capacitor the loop locks within 1.451 us (ss_cold, L -10 %), and from VDD within 1.210 us (ss_hot), in the sign-off run at revision c20d88c on the six extracted blocks. Data sent before lock may be wrong, which is why the packet starts with 2 us of 1010.
 
 ## Power-down, wake and hold
 
-en at 0 powers daufsk down. Every current stops but the bias current into ibias, which keeps the master diode on so that nbias stays charged. The limiter and Gilbert pairs are turned off at their gates (vcmi and vbl to vss, and the limiter cascodes through vcas), the OTA, comparator, start-up, slicer and pfet reference tails by series switches, and the RF-CF and vcm1 dividers are opened. dout is low. The filter capacitor is cut off from the OTA by a transmission gate of standard-threshold devices, so vctrl keeps the centre. hold at 1 opens the same gate while everything else runs, so the centering freezes and dout stays valid. The MAC sets hold once the preamble is over and clears it at the end of the packet.
+en at 0 powers daufsk down. Every current stops but the bias current into ibias, which keeps the master diode on so that nbias stays charged. The limiter and Gilbert pairs are turned off at their gates (vcmi and vbl to vss, and the limiter cascodes through vcas), the OTA, comparator, start-up, slicer and pfet reference tails by series switches, and the RF-CF and vcm1 dividers are opened. The OTA's output is held at vdd behind its open switch. dout is low. The filter capacitor is cut off from the OTA by a transmission gate of standard-threshold devices, so vctrl keeps the centre. hold at 1 opens the same gate while everything else runs, so the centering freezes and dout stays valid. The MAC sets hold once the preamble is over and clears it at the end of the packet.
 
 | Parameter | Conditions | Worst | Limit | Unit |
 |---|---|---|---|---|
-| Supply current in power-down, bias current left out | every locked corner | 0.035 (ss_hot) | 1 | uA |
-| Supply current in power-down, bias current left out | ff, 1.98 V, 85 C | 0.58 | 10 | uA |
-| dout in power-down | every locked corner | 0.000012 (ss_hot) | 0.1 | V |
-| Leakage into vctrl, en at 0, vctrl at 1.0 V | every locked corner and ff at 85 C | 0.0024 (ss_hot) | 1 | nA |
-| Leakage into vctrl, hold at 1, detector at a full tone, vctrl at 1.0 V | every locked corner and ff at 85 C | 0.0020 (ff at 85 C) | 1 | nA |
-| Step on vctrl when en falls | every locked corner | 0.13 (ff_cold) | 5 | mV |
-| Step on vctrl when hold rises | every locked corner | 0.16 (ff_cold) | 5 | mV |
+| Supply current in power-down, bias current left out | every locked corner | 0.064 (ss_hot) | 1 | uA |
+| Supply current in power-down, bias current left out | ff, 1.98 V, 85 C | 0.59 | 10 | uA |
+| dout in power-down | every locked corner | 0.000026 (ss_hot) | 0.1 | V |
+| Leakage into vctrl, en at 0, vctrl at 1.0 V | every locked corner and ff at 85 C | 0.061 (ss_hot) | 1 | nA |
+| Leakage into vctrl, hold at 1, detector at a full tone, vctrl at 1.0 V | every locked corner and ff at 85 C | 0.0021 (ss_cold) | 1 | nA |
+| Step on vctrl when en falls | every locked corner | 2.47 (ff_cold) | 5 | mV |
+| Step on vctrl when hold rises | every locked corner | 0.17 (tt) | 5 | mV |
 | Tails back after en rises, detector common mode within 10 % | every locked corner | 79 (ss_cold) | | ns |
-| OTA current through the closed switch while acquiring, vctrl at 1.0 V | every locked corner | 21.8 (ss_cold, sourcing) | at least 18 | uA |
+| OTA current through the closed switch while acquiring, vctrl at 1.0 V | every locked corner | 22.0 (ss_cold, sourcing) | at least 18 | uA |
 | Lock after en rises, vctrl 50 mV off the lock point, 1 us preamble | every locked corner, L at -10 and +10 %, both sides | 0.653 (ss_hot, L +10 %, from above) | 1 | us |
 | Bit errors over the PRBS7 after a warm start | the same 16 runs | 0 | 0 | |
 
-The power-down figures and the OTA's current come from the sign-off run at revision 51c2f3b (the powerdown bench on the whole chain with the limiter and the Gilbert cell extracted, the hold_leak bench on the OTA's schematic). The warm start comes from `make wake` on revision 51c2f3b, 16 runs with the limiter and the Gilbert cell extracted (0.904 us at worst on revision 691733c, before the OTA's input pair was widened), and the tails' return from revision 691733c. The sign-off run holds the warm start at tt, from 50 mV above the lock point with L at +10 %, where it now locks in 0.443 us (0.632 us before).
+The power-down figures and the OTA's current come from the sign-off run at revision c20d88c on the six extracted blocks (the powerdown bench on the whole chain, the hold_leak bench on the OTA). The warm start's row across the corners comes from `make wake` on revision 51c2f3b, 16 runs with the limiter and the Gilbert cell extracted and the other blocks as schematics, which was not run again on the drawn blocks, and the tails' return from revision 691733c. The sign-off run at c20d88c holds the warm start at tt, from 59.5 mV above the drawn chain's lock point with L at +10 %, where it locks in 0.402 us.
 
-The leakage figures sit at the simulator's floor (gmin puts about 1 pA per volt on every junction), and the library that the sign-off loads has no n-well to substrate diode for the varactor's well on vctrl. The kit's card for that diode gives well under 1e-20 A for the varactor wells even at 85 C, an estimate that leaves the switch and the junctions on the node as the only leakage. We therefore specify the sleep from the 1 nA limit rather than from the simulated pA: at 1 nA the 20 pF filter capacitor moves by 50 mV in 1 ms, and a warm start from 50 mV off the lock point locks within the 1 us preamble. A power-down of up to 1 ms is followed by the short preamble. After a longer one, or after a supply ramp, the packet starts with the 2 us preamble.
+The hold leakage sits at the simulator's floor (gmin puts about 1 pA per volt on every junction), and the library that the sign-off loads has no n-well to substrate diode for the varactor's well on vctrl. The kit's card for that diode gives well under 1e-20 A for the varactor wells even at 85 C, an estimate that leaves the switch and the junctions on the node as the only leakage. We therefore specify the sleep from the 1 nA limit rather than from the simulated pA: at 1 nA the 20 pF filter capacitor moves by 50 mV in 1 ms, and a warm start from 50 mV off the lock point locks within the 1 us preamble. A power-down of up to 1 ms is followed by the short preamble. After a longer one, or after a supply ramp, the packet starts with the 2 us preamble.
 
 Warm start. When en rises the tails come back in 30 to 80 ns. The coarse detector's start-up hold is held for 85 to 170 ns more by an RC on en (ff_cold to ss_hot, a hand deck of the bias block and the OTA), so the timer counts its 200 ns of acquisition only once the detector carries signal. The loop then tracks from where it stopped.
 
@@ -230,7 +230,7 @@ Our own aims of 1.6 us and 7.5 mV are missed from VDD at ff, 1.62 V and 1.98 V, 
 
 ## Mismatch
 
-The centre error from the Gilbert cell's and the OTA's offsets was run on 40 fixed-seed mismatch samples at ss_cold (`offset` bench, the extracted Gilbert cell and the schematic OTA, in the sign-off run above). The worst sample is 25.4 MHz against 50 MHz, at revision 51c2f3b. The RF-CF dividers' power-down switches are drawn as two devices, so the run sees their mismatch too. There is no trim.
+The centre error from the Gilbert cell's and the OTA's offsets was run on 40 fixed-seed mismatch samples at ss_cold (`offset` bench on the extracted Gilbert cell, OTA, slicer and bias, in the sign-off run above). The worst sample is 31.5 MHz against 50 MHz, at revision c20d88c. Merged fingers carry the mismatch of their whole area (the note on merged fingers). The RF-CF dividers' power-down switches are drawn as two devices, so the run sees their mismatch too. There is no trim.
 
 ## Layout
 
