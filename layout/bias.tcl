@@ -1,14 +1,6 @@
 # bias layout from the kit's device generators, wired by hand
-load bias -force
-units microns
-drc off
-
-# start empty, in case an earlier bias.mag was read
-select top cell
-select area
-delete
-
 source [file join [file dirname [info script]] paint.tcl]
+begin_block bias
 
 # a track over the x positions xs, from the first to the last
 proc net {y xs {height 0.64}} {
@@ -312,18 +304,5 @@ foreach {name layer y} [list vdd m2 $level(c2_vdd) vss m1 0.5 ibias m2 $level(r_
     incr index
 }
 
-gds write bias
-
-# Magic's own full rules. They switch the CIF output style, so they run
-# after the GDS is written.
-select top cell
-puts "bias box: [box values]"
-drc on
-drc style drc(full)
-drc check
-drc catchup
-foreach {why boxes} [drc listall why] {
-    puts "bias drc: $why, [llength $boxes] at [lrange $boxes 0 1]"
-}
-puts "bias drc errors: [drc list count total]"
+finish_block bias
 quit -noprompt

@@ -1,14 +1,6 @@
 # discriminator layout from the kit's device generators, wired by hand
-load discriminator -force
-units microns
-drc off
-
-# start empty, in case an earlier discriminator.mag was read
-select top cell
-select area
-delete
-
 source [file join [file dirname [info script]] paint.tcl]
+begin_block discriminator
 
 # The n side is the p side mirrored about the block's centre line, so the
 # shared procs draw p-side coordinates and paint the mirror image too.
@@ -255,18 +247,5 @@ port_label vctrl m3 $vctrl_x 0 [expr {$vctrl_x + 1.0}] 1.0 5
 port_label vcm1 m2 $vcm1_x 0 [expr {$vcm1_x + 1.0}] 1.0 6
 port_label vss m1 [expr {$axis - 2.0}] 0.2 [expr {$axis + 2.0}] 0.8 7
 
-gds write discriminator
-
-# Magic's own full rules; this switches the CIF output style, so it runs
-# after the GDS is written
-select top cell
-puts [format "discriminator: %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
-drc on
-drc style drc(full)
-drc check
-drc catchup
-foreach {why boxes} [drc listall why] {
-    puts "discriminator drc: $why, [llength $boxes] at [lrange $boxes 0 2]"
-}
-puts "discriminator drc errors: [drc list count total]"
+finish_block discriminator
 quit -noprompt

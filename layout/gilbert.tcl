@@ -1,10 +1,7 @@
 # Gilbert-cell phase detector from the kit's device generators, wired by hand
-load gilbert -force
-units microns
-snap internal
-drc off
-
 source [file join [file dirname [info script]] paint.tcl]
+begin_block gilbert
+snap internal
 
 # met4 down to a met2 track, via3 and via2 side by side on one met3 pad
 proc landing {x y direction} {
@@ -373,14 +370,5 @@ port_label nbias m1 [expr {$tail_x + 3.0}] [expr {$tail_y - 0.15}] [expr {$tail_
 lassign $track(vbl) bottom top
 port_label vbl m2 [expr {$axis - 1.0}] $bottom [expr {$axis + 1.0}] $top 10
 
-# check and write
-select top cell
-puts [format "gilbert: %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
-drc on
-drc check
-drc catchup
-foreach {why boxes} [drc listall why] {
-    puts "gilbert drc: $why, [llength $boxes] at [lrange $boxes 0 2]"
-}
-gds write gilbert
+finish_block gilbert
 quit -noprompt

@@ -1,14 +1,6 @@
 # limiter layout from the kit's device generators, wired by hand
-load limiter -force
-units microns
-drc off
-
-# start empty, in case an earlier limiter.mag was read
-select top cell
-select area
-delete
-
 source [file join [file dirname [info script]] paint.tcl]
+begin_block limiter
 
 # floorplan: stage columns 15 um apart, rows from the vss rail up
 set stage_x {28.31 43.31 58.31}
@@ -340,15 +332,5 @@ foreach n {1 2} centre [lrange $stage_x 0 1] {
     net_label stage${n}p m3 $out_b $out_b_bottom [expr {$out_b + 0.5}] $out_b_top
 }
 
-gds write limiter
-
-# Magic's own full rules; this switches the CIF output style, so it runs
-# after the GDS is written
-select top cell
-puts "limiter box: [box values]"
-drc on
-drc style drc(full)
-drc check
-drc catchup
-puts "limiter drc errors: [drc list count total]"
+finish_block limiter
 quit -noprompt

@@ -1,14 +1,6 @@
 # centering OTA layout from the kit's device generators, wired by hand
-load ota -force
-units microns
-drc off
-
-# start empty, in case an earlier ota.mag was read
-select top cell
-select area
-delete
-
 source [file join [file dirname [info script]] paint.tcl]
+begin_block ota
 
 # Each terminal drops to a metal 2 track on a metal 1 strip with two via1
 # cuts. A net in more than one channel, or on a capacitor, climbs a metal 3
@@ -628,18 +620,5 @@ foreach net {acquire ready filterp filtern averagep averagen nearp nearn farp fa
     net_label $net m3 [expr {$bus_x($net) - 0.37}] [expr {$y - 0.45}] [expr {$bus_x($net) + 0.37}] [expr {$y + 0.45}]
 }
 
-gds write ota
-
-# Magic's own full rules; this switches the CIF output style, so it runs
-# after the GDS is written
-select top cell
-puts [format "ota: %.2f x %.2f um, %.0f um2" [expr {$vdd_x + 1.5}] $top [expr {($vdd_x + 1.5) * $top}]]
-drc on
-drc style drc(full)
-drc check
-drc catchup
-foreach {why boxes} [drc listall why] {
-    puts "ota drc: $why, [llength $boxes] at [lrange $boxes 0 1]"
-}
-puts "ota drc errors: [drc list count total]"
+finish_block ota
 quit -noprompt

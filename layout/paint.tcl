@@ -3,6 +3,35 @@
 # schematic writer lives here.
 #
 #   source [file join [file dirname [info script]] paint.tcl]
+#   begin_block NAME
+#   ... devices and wires ...
+#   finish_block NAME
+
+# An empty cell to draw in, whatever an earlier NAME.mag left behind
+proc begin_block {name} {
+    load $name -force
+    units microns
+    drc off
+    select top cell
+    select area
+    delete
+}
+
+# The GDS, then Magic's own full rules, which switch the CIF output style
+# and so run after the GDS is written
+proc finish_block {name} {
+    gds write $name
+    select top cell
+    puts "$name box: [box values]"
+    drc on
+    drc style drc(full)
+    drc check
+    drc catchup
+    foreach {why boxes} [drc listall why] {
+        puts "$name drc: $why, [llength $boxes] at [lrange $boxes 0 1]"
+    }
+    puts "$name drc errors: [drc list count total]"
+}
 
 proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]

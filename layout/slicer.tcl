@@ -1,14 +1,6 @@
 # slicer layout from the kit's device generators, wired by hand
-load slicer -force
-units microns
-drc off
-
-# start empty, in case an earlier slicer.mag was read
-select top cell
-select area
-delete
-
 source [file join [file dirname [info script]] paint.tcl]
+begin_block slicer
 
 # floorplan, three device rows inside a substrate ring
 set width 31.5
@@ -218,18 +210,5 @@ port_label dout m2 [expr {$width - 0.5}] [expr {$level(c3_dout) - 0.3}] $width [
 port_label nbias m2 0 [expr {$level(g1_nbias) - 0.15}] 0.5 [expr {$level(g1_nbias) + 0.15}] 6
 port_label en m2 0 [expr {$level(g1_en) - 0.15}] 0.5 [expr {$level(g1_en) + 0.15}] 7
 
-gds write slicer
-
-# Magic's own full rules. They switch the CIF output style, so they run
-# after the GDS is written.
-select top cell
-puts "slicer box: [box values]"
-drc on
-drc style drc(full)
-drc check
-drc catchup
-foreach {why boxes} [drc listall why] {
-    puts "slicer drc: $why, [llength $boxes] at [lrange $boxes 0 1]"
-}
-puts "slicer drc errors: [drc list count total]"
+finish_block slicer
 quit -noprompt
