@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading it against the specification, the kit's model cards and a behavioural model of the loop. A second reading of the plan added cases S1 to S3. Findings met while building the first circuits are listed as B rows. The first whole chain was then reviewed by reading its netlists and waveforms and by running its own benches with other starts, stimuli and corners, which gave the P rows. The real-number model was checked against the transistor chain at every locked corner and its parameter benches against the block benches, which gave the M rows. Power-down and hold were reviewed before they were built, by reading and by small decks at tt, ss_cold and ff at 85 C, which gave D1 to D5, and building them gave D6 to D10. The loop's acquisition at the hot low-R crossing and its static error at fs gave E1 and E2. A steered acquisition current was proposed for E1, and a separate review session that had no part in the design read it with only the specification and the plan beside it before it was built, which gave A1 to A13. The drawn limiter and Gilbert cell were reviewed from their scripts, GDS and extraction, which gave L1 to L4. Drawing the discriminator, OTA, slicer and bias and running the chain on all six extractions gave N1 to N8. Each row names the check that now covers it. Where a check still fails, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading it against the specification, the kit's model cards and a behavioural model of the loop. A second reading of the plan added cases S1 to S3. Findings met while building the first circuits are listed as B rows. The first whole chain was then reviewed by reading its netlists and waveforms and by running its own benches with other starts, stimuli and corners, which gave the P rows. The real-number model was checked against the transistor chain at every locked corner and its parameter benches against the block benches, which gave the M rows. Power-down and hold were reviewed before they were built, by reading and by small decks at tt, ss_cold and ff at 85 C, which gave D1 to D5, and building them gave D6 to D10. The loop's acquisition at the hot low-R crossing and its static error at fs gave E1 and E2. A steered acquisition current was proposed for E1, and a separate review session that had no part in the design read it with only the specification and the plan beside it before it was built, which gave A1 to A13. The drawn limiter and Gilbert cell were reviewed from their scripts, GDS and extraction, which gave L1 to L4. Drawing the discriminator, OTA, slicer and bias and running the chain on all six extractions gave N1 to N8. Reading the start-up rows and the model table against the runs behind them gave C1. Each row names the check that now covers it. Where a check still fails, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -377,4 +377,8 @@ The plan was reviewed before any circuit existed, by reading it against the spec
      - low
      - The model's and the loop's command benches keep ngspice's stderr in a log of its own, and both logs are checked for errors.
      - ``model_params`` and ``model`` benches in the sign-off run
-
+   * - C1
+     - The start-up and time-to-tracking rows omitted their benches' detector conditions, and the model table named the wrong run.
+     - low
+     - Both documents name the conditions and the run.
+     - ``startup`` and ``ota_range`` benches

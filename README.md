@@ -2,7 +2,7 @@
 
 daufsk is a self-centering non-coherent FSK demodulator for SKY130 at 1.8 V. It takes a two-tone IF at 1.75 and 2.25 GHz and delivers 200 Mb/s CMOS data. The input V1 drives a C1-L-C2 network whose output V2 leads or lags V1 by about 50 degrees depending on the tone. Two limiters square V1 and V2 and a Gilbert cell multiplies them, so the detector output is positive for one tone and negative for the other. A continuous-time slicer turns it into data.
 
-The centre of the network, 1/sqrt(L(C1+C2)), drifts with process, temperature and the inductor. We close a loop around it: an RF-CF network averages the detector, a five-transistor OTA pumps the average into a 20 pF filter capacitor, and the capacitor voltage (vctrl) sets the varactor C2. The loop settles where the two tones sit symmetrically about 90 degrees, which with the bench tank is their RMS frequency, 2.016 GHz. The OTA tail has two steps, 24 uA while the detector's average is far from zero and 6 uA once it has stayed near zero for 200 ns, so the loop locks fast and then rides through long runs of one tone with little ripple. A start-up hold keeps the coarse detector acquiring until its comparators have headroom, so the loop comes up acquiring from any supply ramp. Two CMOS inputs set the mode: en at 0 powers daufsk down with the centre kept on the filter capacitor, and hold at 1 freezes the centering while the chain runs on.
+The centre of the network, 1/sqrt(L(C1+C2)), drifts with process, temperature and the inductor. We close a loop around it: an RF-CF network averages the detector, a five-transistor OTA pumps the average into a 20 pF filter capacitor, and the capacitor voltage (vctrl) sets the varactor C2. The loop settles where the two tones sit symmetrically about 90 degrees, which with the bench tank is their RMS frequency, 2.016 GHz. The OTA tail has two steps, 24 uA while the detector's average is far from zero and 6 uA once it has stayed near zero for 200 ns, so the loop locks fast and then rides through long runs of one tone with little ripple. A start-up hold keeps the coarse detector acquiring until its comparators have headroom, so the loop comes up acquiring after a 200 ns or 20 us supply ramp with the detector 100 mV off zero during the ramp. Two CMOS inputs set the mode: en at 0 powers daufsk down with the centre kept on the filter capacitor, and hold at 1 freezes the centering while the chain runs on.
 
 ```
  inp/inn ──┬──────────────────────► limiter A ──► lo ──┐
@@ -41,8 +41,8 @@ Our own rows, in the same run:
 |---|---|---|---|
 | Control peak to peak over the PRBS7 and 31 ones after it, from either rail | at most 100 mV | 76.3 mV | ff_cold, L +10 % |
 | Bit errors over the PRBS7 and 31 ones after it, from either rail | 0 | 0 | every run |
-| Coarse detector acquiring after a 200 ns or 20 us supply ramp, share of vdd | at least 0.9 | 0.9932 | every corner, bias steady or rising |
-| Time to tracking with a quiet input, ff at 85 C | at most 400 ns | 171 ns | ff_cold at 85 C |
+| Coarse detector acquiring after a 200 ns or 20 us supply ramp with the detector 100 mV off zero during the ramp, share of vdd | at least 0.9 | 0.9932 | every corner, bias steady or rising |
+| Time to tracking with a quiet input, ff at 85 C, from the release of the start-up hold, OTA with an ideal quiet detector | at most 400 ns | 171 ns | ff_cold at 85 C, ota_range bench |
 | Lock time from 0 V, typical corner, nominal L | at most 2 us | 0.847 us | tt |
 | Loop phase margin, typical corner, nominal L | at least 45 degrees | 78.6 degrees | tt |
 | Model eye height, typical corner, nominal L | at least 80 mV | 697.3 mV | tt, model |
