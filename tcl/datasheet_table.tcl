@@ -14,7 +14,7 @@ namespace eval datasheet {
         bit_errors "Bit errors over the PRBS7" "60 mV input" "" extracted
         loop_phase_margin "Centering loop phase margin" "worse tail step" deg extracted
         centre_error "Centre error from offsets" "40 mismatch samples at ss_cold" MHz extracted
-        time_to_tracking_hot "Time to tracking, quiet input" "ff, 85 C, from the release of the start-up hold, OTA with an ideal quiet detector" ns extracted
+        time_to_tracking_hot "Time to tracking" "ff, 85 C, from the release of the start-up hold, OTA with an ideal quiet detector" ns extracted
         startup_acquiring "Coarse detector acquiring after a supply ramp" "200 ns and 20 us ramps with the detector 100 mV off zero during the ramp, share of vdd" "" extracted
         powerdown_current "Supply current in power-down" "en at 0, bias current left out" uA extracted
         powerdown_current_hot "Supply current in power-down" "en at 0, ff, 1.98 V, 85 C" uA extracted

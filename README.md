@@ -42,7 +42,7 @@ Our own rows, in the same run:
 | Control peak to peak over the PRBS7 and 31 ones after it, from either rail | at most 100 mV | 76.3 mV | ff_cold, L +10 % |
 | Bit errors over the PRBS7 and 31 ones after it, from either rail | 0 | 0 | every run |
 | Coarse detector acquiring after a 200 ns or 20 us supply ramp with the detector 100 mV off zero during the ramp, share of vdd | at least 0.9 | 0.9932 | every corner, bias steady or rising |
-| Time to tracking with a quiet input, ff at 85 C, from the release of the start-up hold, OTA with an ideal quiet detector | at most 400 ns | 171 ns | ff_cold at 85 C, ota_range bench |
+| Time to tracking, ff at 85 C, from the release of the start-up hold, OTA with an ideal quiet detector | at most 400 ns | 171 ns | ff_cold at 85 C, ota_range bench |
 | Lock time from 0 V, typical corner, nominal L | at most 2 us | 0.847 us | tt |
 | Loop phase margin, typical corner, nominal L | at least 45 degrees | 78.6 degrees | tt |
 | Model eye height, typical corner, nominal L | at least 80 mV | 697.3 mV | tt, model |

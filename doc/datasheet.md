@@ -62,7 +62,7 @@ Over the locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62
 | Bit errors over the PRBS7 | 60 mV input | 0 | 0 | 0 |  | 8 | extracted |
 | Centering loop phase margin | worse tail step | 66.01 | 79.54 | 81.49 | deg | 8 | extracted |
 | Centre error from offsets | 40 mismatch samples at ss_cold | 12.81 | - | 31.5 | MHz | 40 | extracted |
-| Time to tracking, quiet input | ff, 85 C, from the release of the start-up hold, OTA with an ideal quiet detector | 170.9 | - | 170.9 | ns | 1 | extracted |
+| Time to tracking | ff, 85 C, from the release of the start-up hold, OTA with an ideal quiet detector | 170.9 | - | 170.9 | ns | 1 | extracted |
 | Coarse detector acquiring after a supply ramp | 200 ns and 20 us ramps with the detector 100 mV off zero during the ramp, share of vdd | 0.9932 | 0.9968 | 0.999 |  | 16 | extracted |
 | Supply current in power-down | en at 0, bias current left out | 0.01312 | 0.02522 | 0.06428 | uA | 4 | extracted |
 | Supply current in power-down | en at 0, ff, 1.98 V, 85 C | 0.5906 | - | 0.5906 | uA | 1 | extracted |
@@ -160,7 +160,7 @@ Every 200 Mb/s row holds at 400 Mb/s in both. The ripple halves, since one-sided
 
 ## The model
 
-A real-number model of the chain in SystemVerilog (`model/`, run in Icarus) carries the records too long for the transistors: the bit-error sweep, and the second data rate at every corner. It works in the phase domain, one module a block, and takes every block figure from the block benches at the corner it runs at (`model/README.md` has its equations and a table of its parameters with the bench that sets each). In the sign-off run at revision 51c2f3b, where the discriminator, OTA, slicer and bias were schematics with estimated wire loads, at tt with the nominal inductor (the transistors' stretch case is from `make stretch-chain` at revision 98f147e, below):
+A real-number model of the chain in SystemVerilog (`model/`, run in Icarus) carries the records too long for the transistors: the bit-error sweep, and the second data rate at every corner. It works in the phase domain, one module a block, and takes every block figure from the block benches at the corner it runs at (`model/README.md` has its equations and a table of its parameters with the bench that sets each). In the sign-off run at revision 51c2f3b, where the discriminator, OTA, slicer and bias were schematics with estimated wire loads, at tt with the nominal inductor:
 
 | Figure | Model | Transistors |
 |---|---|---|
